@@ -1,0 +1,64 @@
+# =============================================================================
+# common.py : run context and deck assembly for command benches
+# =============================================================================
+import glob
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from roamix.spice import run_ngspice  # noqa: E402
+
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+TOP = os.path.join(ROOT, "circuit", "roamix.spice")
+STIMULUS = os.path.join(ROOT, "benches", "macro.inc")
+
+
+class Context:
+    """What signoff hands a command bench, read from its environment."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                     "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise RuntimeError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.dir = os.environ["SIGNOFF_DIR"]
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        write_spiceinit(self.dir)
+
+    def deck(self, name, title, body, top=True):
+        """Write a deck in the run folder: header, cells, top level, body."""
+        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        if top:
+            lines.append(f".include {TOP}")
+        text = "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
+        with open(os.path.join(self.dir, name), "w") as handle:
+            handle.write(text)
+        return name
+
+    def run(self, name, minutes):
+        return run_ngspice(name, self.dir, timeout_s=60 * minutes)
+
+
+def write_spiceinit(folder):
+    # One thread a run, and the kit's compiled Verilog-A models.
+    models = sorted(glob.glob(os.path.join(PDK, "libs.tech", "ngspice", "osdi", "*.osdi")))
+    if not models:
+        raise RuntimeError(f"no compiled models under {PDK}/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in models]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def stimulus():
+    """The whole-macro stimulus, read once so that a deck can carry it inline."""
+    with open(STIMULUS) as handle:
+        return handle.read()

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+# =============================================================================
+# trimstep.py : phase and gain trim spans over the codes
+# =============================================================================
+import sys
+
+import numpy as np
+
+from common import Context
+from roamix.spice import Session
+import steps
+
+
+def main():
+    context = Context()
+    body = steps.replica_text() + "\n.control\nop\n.endc\n"
+    deck = context.deck("trimstep.sp", "roamix trim code steps, quads held by DC",
+                        body, top=True)
+    session = Session(deck, context.dir)
+    try:
+        phase_table, gain_table, _ = steps.sweep(session, context.vdd)
+    finally:
+        session.close()
+    for code in steps.CODES:
+        print(f"code {code:2d}: phase {np.degrees(phase_table[code]):+7.3f} deg, "
+              f"gain {gain_table[code]:+7.4f} dB")
+    phase_span, gain_span = steps.spans(phase_table, gain_table)
+    print(f"phase_step_deg = {np.degrees(phase_table[31] - phase_table[0]) / 31:.4f}")
+    print(f"gain_step_db = {(gain_table[31] - gain_table[0]) / 31:.5f}")
+    print(f"phase_span_deg = {phase_span:.3f}")
+    print(f"gain_span_db = {gain_span:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

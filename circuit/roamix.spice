@@ -1,0 +1,35 @@
+* =============================================================================
+* roamix.spice : roamix quadrature modulator macro, top level
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Signal path: mixers, trim DACs, dummy loads, output stage
+* -----------------------------------------------------------------------------
+.subckt roamix_path vcc vss nsig loip loin loqp loqn bbip bbin bbqp bbqn
++ ph4 ph3 ph2 ph1 ph0 gn4 gn3 gn2 gn1 gn0 outp outn
+
+* mixer I takes the phase trim, mixer Q the gain trim, both from the Q baseband
+Xmixi  vcc vss nsig loip loin bbip bbin bbqp bbqn pta ptb sl_p sl_n roamix_mixer
+Xmixq  vcc vss nsig loqp loqn bbqp bbqn bbqp bbqn gta gtb sl_p sl_n roamix_mixer
+Xdacp  vcc vss nsig ph4 ph3 ph2 ph1 ph0 pta ptb roamix_trimdac unit_w=4.05u
+Xdacg  vcc vss nsig gn4 gn3 gn2 gn1 gn0 gta gtb roamix_trimdac unit_w=6.3u
+
+* dummy injection loads on the I baseband, matching the two on Q
+Xdumi1 vcc vss bbip bbin roamix_inject_dummy
+Xdumi2 vcc vss bbip bbin roamix_inject_dummy
+
+* shared load and output stage
+Xout   vcc vss nsig sl_p sl_n outp outn roamix_outbuf
+.ends roamix_path
+
+* -----------------------------------------------------------------------------
+* roamix
+* -----------------------------------------------------------------------------
+.subckt roamix vcc vss lop lon bbip bbin bbqp bbqn pd
++ ph4 ph3 ph2 ph1 ph0 gn4 gn3 gn2 gn1 gn0 outp outn
+
+Xbias  vcc vss pd nlo nsig vcm vlob roamix_bias
+Xcore  vcc vss lop lon vcm vlob nlo loip loin loqp loqn roamix_core
+Xpath  vcc vss nsig loip loin loqp loqn bbip bbin bbqp bbqn
++      ph4 ph3 ph2 ph1 ph0 gn4 gn3 gn2 gn1 gn0 outp outn roamix_path
+.ends roamix

@@ -1,0 +1,240 @@
+# =============================================================================
+# measure.py
+# Tone, envelope, stress and compression measurements
+# =============================================================================
+
+import numpy as np
+
+SETTLE_FINAL_FRACTION = 0.1
+WINDOW_SLACK          = 1e-9
+
+
+# -----------------------------------------------------------------------------
+# Tones
+# -----------------------------------------------------------------------------
+
+def phasor(t, x, freq, t0, duration):
+    """Complex peak amplitude of the tone at exactly freq over [t0, t0 + duration].
+
+    x = A cos(2 pi freq t + p) gives A exp(j p), with t the absolute time,
+    so the phase does not depend on where the window starts. The integral
+    is taken by the trapezoid rule on the simulator's own time points, and
+    the window edges are placed by linear interpolation. A DC level is
+    removed before the transform. The window should hold a whole number of
+    periods of every other tone that must not leak in.
+    """
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
+        raise ValueError("t and x must be 1-D arrays of equal length, at least 2 samples")
+    if freq <= 0 or duration <= 0:
+        raise ValueError(f"freq ({freq}) and duration ({duration}) must be positive")
+    t1 = t0 + duration
+    slack = WINDOW_SLACK * duration
+    if t0 < t[0] - slack or t1 > t[-1] + slack:
+        raise ValueError(f"window {t0:.6e} to {t1:.6e} s lies outside the data "
+                         f"({t[0]:.6e} to {t[-1]:.6e} s)")
+    t0, t1 = max(t0, t[0]), min(t1, t[-1])
+
+    # window with interpolated edges
+    first, last = np.searchsorted(t, [t0, t1], side="right")
+    inside = slice(first, last)
+    if last > first and t[last - 1] == t1:
+        inside = slice(first, last - 1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, x)], x[inside], [np.interp(t1, t, x)]))
+
+    steps = np.diff(times)
+    if steps.max() > 0.5 / freq:
+        raise ValueError(f"time step {steps.max():.3e} s is over half a period of "
+                         f"{freq:.6e} Hz in the window")
+    # Remove DC first. A bias level does not cancel over 85.5 cycles of
+    # f_lo - f_bb and would leak into S. The Hann weighting keeps the tones
+    # themselves out of the DC estimate, which a plain mean would not.
+    hann = 1 - np.cos(2 * np.pi * (times - t0) / (t1 - t0))
+    level = _trapezoid(hann * values, steps) / _trapezoid(hann, steps)
+    integrand = (values - level) * np.exp(-2j * np.pi * freq * times)
+    return 2 * _trapezoid(integrand, steps) / (t1 - t0)
+
+
+def _trapezoid(values, steps):
+    return np.sum(steps * (values[1:] + values[:-1])) / 2
+
+
+def sideband_suppression(t, x, f_lo, f_bb, t0, periods=2):
+    """Return (suppression_dbc, W, S) of a single-sideband output.
+
+    W is the wanted lower sideband at f_lo - f_bb and S the image at
+    f_lo + f_bb, both measured over a whole number of baseband periods from
+    t0. Two periods make every tone at f_lo + k f_bb orthogonal to the
+    others and to their negative-frequency images when f_lo / f_bb is 43.75.
+    """
+    duration = periods / f_bb
+    wanted = phasor(t, x, f_lo - f_bb, t0, duration)
+    image = phasor(t, x, f_lo + f_bb, t0, duration)
+    if wanted == 0:
+        raise ValueError("no wanted sideband at f_lo - f_bb")
+    with np.errstate(divide="ignore"):
+        suppression = 20 * np.log10(abs(wanted) / abs(image))
+    return float(suppression), wanted, image
+
+
+# -----------------------------------------------------------------------------
+# Envelope and wake-up
+# -----------------------------------------------------------------------------
+
+def cycle_envelope(t, x, freq, t_start, t_stop):
+    """Amplitude of the tone at freq in each whole period from t_start to t_stop.
+
+    Each amplitude is the DFT magnitude over one period (see phasor), and
+    t_mid is the middle of that period. A part period at the end is dropped.
+    """
+    period = 1.0 / freq
+    count = int(np.floor((t_stop - t_start) / period * (1 + WINDOW_SLACK)))
+    if count < 1:
+        raise ValueError(f"{t_start:.6e} to {t_stop:.6e} s holds no whole period "
+                         f"of {freq:.6e} Hz")
+    starts = t_start + period * np.arange(count)
+    amplitude = np.array([abs(phasor(t, x, freq, start, period)) for start in starts])
+    return starts + period / 2, amplitude
+
+
+def wake_time(t_mid, amplitude, t_release, final=None, tol_db=1.0):
+    """Time after t_release at which the envelope enters and stays within tol_db of final.
+
+    final defaults to the mean of the last 10 % of the envelope. The
+    result is taken at the first point of the last run within limits, so
+    it can be late by up to one envelope step.
+    """
+    t_mid = np.asarray(t_mid, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if t_mid.size == 0 or t_mid.shape != amplitude.shape:
+        raise ValueError("the envelope is empty or its arrays differ in length")
+    tail = 0
+    if final is None:
+        tail = max(1, int(round(SETTLE_FINAL_FRACTION * amplitude.size)))
+        final = amplitude[-tail:].mean()
+    if not final > 0:
+        raise ValueError(f"final amplitude {final} is not positive")
+
+    after = t_mid >= t_release
+    if not after.any():
+        raise ValueError(f"the envelope ends before the release at {t_release:.6e} s")
+    with np.errstate(divide="ignore"):
+        deviation = np.abs(20 * np.log10(amplitude[after] / final))
+    outside = np.flatnonzero(deviation > tol_db)
+    if outside.size and outside[-1] == deviation.size - 1:
+        raise ValueError(f"the envelope never settles within {tol_db} dB of {final:.4e}")
+    settled = outside[-1] + 1 if outside.size else 0
+    if outside.size and settled >= deviation.size - tail:
+        raise ValueError("the envelope settles only within the last 10 % used for "
+                         "its final value, so the run is too short")
+    return float(t_mid[after][settled] - t_release)
+
+
+# -----------------------------------------------------------------------------
+# Device stress
+# -----------------------------------------------------------------------------
+
+def vce_max_conducting(traces, ic_min=10e-6):
+    """Return (max_vce, name, index) over every sample where ic > ic_min.
+
+    traces maps a device name to (vce, ic) arrays on shared time points.
+    """
+    if not traces:
+        raise ValueError("no device traces given")
+    length = None
+    worst = None
+    for name, (vce, ic) in traces.items():
+        vce = np.asarray(vce, dtype=float)
+        ic = np.asarray(ic, dtype=float)
+        if length is None:
+            length = vce.size
+        if vce.shape != (length,) or ic.shape != (length,):
+            raise ValueError(f"{name}: vce and ic must both hold {length} samples, "
+                             f"found {vce.size} and {ic.size}")
+        if not (np.all(np.isfinite(vce)) and np.all(np.isfinite(ic))):
+            raise ValueError(f"{name}: non-finite vce or ic")
+        conducting = np.flatnonzero(ic > ic_min)
+        if conducting.size == 0:
+            continue
+        index = int(conducting[np.argmax(vce[conducting])])
+        if worst is None or vce[index] > worst[0]:
+            worst = (float(vce[index]), name, index)
+    if worst is None:
+        raise ValueError(f"no device conducts more than {ic_min:.3e} A")
+    return worst
+
+
+# -----------------------------------------------------------------------------
+# Compression
+# -----------------------------------------------------------------------------
+
+def secant_search(func, target, x0, x1, tol, max_iter):
+    """Solve func(x) = target by the secant method; return (x, y, iterations)."""
+    y0 = func(x0)
+    if abs(y0 - target) <= tol:
+        return x0, y0, 0
+    y1 = func(x1)
+    for iteration in range(1, max_iter + 1):
+        if abs(y1 - target) <= tol:
+            return x1, y1, iteration - 1
+        if y1 == y0:
+            raise ValueError(f"secant search stalled, func is flat near x = {x1}")
+        x0, x1 = x1, x1 - (y1 - target) * (x1 - x0) / (y1 - y0)
+        y0, y1 = y1, func(x1)
+    if abs(y1 - target) <= tol:
+        return x1, y1, max_iter
+    raise ValueError(f"secant search missed {target} by {y1 - target:.4g} "
+                     f"after {max_iter} iterations (x = {x1})")
+
+
+def compression_db(small_signal_gain_db, input_dbm, output_dbm):
+    return small_signal_gain_db - (output_dbm - input_dbm)
+
+
+def dbm_from_peak(vpk, r_load=100.0):
+    """Power in dBm of a sine with differential peak voltage vpk across r_load."""
+    if not (np.isfinite(vpk) and vpk > 0 and r_load > 0):
+        raise ValueError(f"peak voltage {vpk} V and load {r_load} ohm must be positive")
+    return float(10 * np.log10(vpk ** 2 / (2 * r_load) / 1e-3))
+
+
+# -----------------------------------------------------------------------------
+# Carrier frequency and quadrature
+# -----------------------------------------------------------------------------
+
+def rising_crossings(t, x, t_start):
+    """Times after t_start at which x rises through zero, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.shape != x.shape or t.size < 2:
+        raise ValueError("time and signal must be arrays of the same length, at least 2")
+    keep = t >= t_start
+    t, x = t[keep], x[keep]
+    where = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    return t[where] - x[where] * (t[where + 1] - t[where]) / (x[where + 1] - x[where])
+
+
+def quadrature(t, i, q, t_start):
+    """Return (frequency, q_lag_deg) of two carriers from their rising zero crossings.
+
+    The frequency is the inverse of the mean period of i after t_start.
+    q_lag_deg is how far q's rising crossings follow i's, as a share of the
+    period in degrees (0 to 360), averaged over every i crossing that has a
+    q crossing after it.
+    """
+    ti = rising_crossings(t, i, t_start)
+    tq = rising_crossings(t, q, t_start)
+    if ti.size < 3 or tq.size < 2:
+        raise ValueError(f"too few carrier crossings after {t_start:g} s "
+                         f"({ti.size} on i, {tq.size} on q)")
+    period = float(np.mean(np.diff(ti)))
+    lags = []
+    for crossing in ti:
+        later = tq[tq >= crossing]
+        if later.size:
+            lags.append(((later[0] - crossing) % period) / period * 360)
+    if not lags:
+        raise ValueError("no q crossing follows an i crossing")
+    return 1 / period, float(np.mean(lags))

@@ -1,0 +1,109 @@
+# =============================================================================
+# trim.py
+# I/Q imbalance estimate and trim code choice
+# =============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+CODE_COUNT = 32
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    g: float
+    phi_deg: float
+    phase_code: int
+    gain_code: int
+    at_end: bool
+
+
+# -----------------------------------------------------------------------------
+# Imbalance
+# -----------------------------------------------------------------------------
+
+def imbalance(W, S, theta_b):
+    """Return (g, phi_rad), where (1 + g) exp(j phi) is the Q path over the I path.
+
+    theta_b is the baseband phase at the mixers as phasor() reports it for
+    I = cos(2 pi f_bb t + theta_b), so a baseband delay tau gives
+    theta_b = -2 pi f_bb tau. With that sign r = (S / W) exp(-2j theta_b)
+    and (1 + g) exp(j phi) = (1 - r) / (1 + r).
+    """
+    if W == 0:
+        raise ValueError("wanted sideband W is zero")
+    r = S / W * np.exp(-2j * theta_b)
+    if r == -1:
+        raise ValueError("S / W = -exp(2j theta_b) has no finite imbalance")
+    ratio = (1 - r) / (1 + r)
+    return float(abs(ratio) - 1), float(np.angle(ratio))
+
+
+# -----------------------------------------------------------------------------
+# Code choice
+# -----------------------------------------------------------------------------
+
+def codes(g, phi, phase_table, gain_table, measured_at=None):
+    """Choose the phase and gain trim codes that cancel g and phi.
+
+    phase_table[k] (rad) and gain_table[k] (dB) are the corrections that
+    code k applies, as measured by the code-step sweep. Phase code k is
+    taken to add j tan(phase_table[k]) to (1 + g) exp(j phi), and gain code
+    k to scale the Q path by gain_table[k] dB. The nearest table entries to
+    the needed -phi and -20 log10((1 + g) cos phi) are chosen.
+
+    If g and phi were measured with codes applied, pass them as
+    measured_at = (phase_code, gain_code) so that those codes' own
+    corrections are removed first. No code is zero (code 16 is one unit),
+    so mid scale must be passed too. The result holds the imbalance
+    without trim, and at_end is set when either code is 0 or 31.
+    """
+    phase_table = _table(phase_table, "phase_table")
+    gain_table = _table(gain_table, "gain_table")
+    path = (1 + g) * np.exp(1j * phi)
+    if measured_at is not None:
+        phase_code, gain_code = measured_at
+        if not all(0 <= code < CODE_COUNT for code in (phase_code, gain_code)):
+            raise ValueError(f"measured_at codes {measured_at} lie outside 0 to 31")
+        path = (path - 1j * np.tan(phase_table[phase_code])) / 10 ** (gain_table[gain_code] / 20)
+    if not path.real > 0:
+        raise ValueError(f"Q path {path:.4f} relative to I is beyond trim")
+
+    g_raw = abs(path) - 1
+    phi_raw = np.angle(path)
+    phase_need = -phi_raw
+    gain_need_db = -20 * np.log10((1 + g_raw) * np.cos(phi_raw))
+    phase_code = int(np.argmin(np.abs(phase_table - phase_need)))
+    gain_code = int(np.argmin(np.abs(gain_table - gain_need_db)))
+    ends = (0, CODE_COUNT - 1)
+    return TrimResult(g=float(g_raw), phi_deg=float(np.degrees(phi_raw)),
+                      phase_code=phase_code, gain_code=gain_code,
+                      at_end=phase_code in ends or gain_code in ends)
+
+
+def _table(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.shape != (CODE_COUNT,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} must hold {CODE_COUNT} finite values, one per code")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Signal model
+# -----------------------------------------------------------------------------
+
+def model_output(t, f_lo, f_bb, g, phi, c=0.0, g_trim_db=0.0, delay=0.0):
+    """Modulator output (I + c Q) cos(w t) + k (1 + g) Q sin(w t + phi).
+
+    I = cos(w_bb (t - delay)), Q = sin(w_bb (t - delay)) and
+    k = 10^(g_trim_db / 20). The injection c is taken ahead of the gain
+    trim, so it is not scaled by k.
+    """
+    t = np.asarray(t, dtype=float)
+    baseband = 2 * np.pi * f_bb * (t - delay)
+    carrier = 2 * np.pi * f_lo * t
+    i_path = np.cos(baseband)
+    q_path = np.sin(baseband)
+    gain = 10 ** (g_trim_db / 20) * (1 + g)
+    return (i_path + c * q_path) * np.cos(carrier) + gain * q_path * np.sin(carrier + phi)

@@ -1,0 +1,279 @@
+# =============================================================================
+# test_measure.py
+# Known-answer tests of the measurement functions
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from roamix.measure import (compression_db, cycle_envelope, dbm_from_peak, phasor,
+                            quadrature, secant_search, sideband_suppression,
+                            vce_max_conducting, wake_time)
+
+F_LO = 5.25e9
+F_BB = 120e6
+T0   = 2e-9
+
+
+def uneven_time(t_stop, mean_step, seed=1):
+    """Time points with steps spread from half to one and a half times mean_step."""
+    rng = np.random.default_rng(seed)
+    steps = mean_step * rng.uniform(0.5, 1.5, int(1.2 * t_stop / mean_step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[: np.searchsorted(t, t_stop) + 1]
+
+
+def tone(t, amplitude, freq, phase):
+    return amplitude * np.cos(2 * np.pi * freq * t + phase)
+
+
+# -----------------------------------------------------------------------------
+# Tones
+# -----------------------------------------------------------------------------
+
+def test_phasor_amplitude_and_phase():
+    t = uneven_time(20e-9, 1.5e-12)
+    x = (tone(t, 0.7, F_LO - F_BB, 0.4) + tone(t, 0.05, F_LO + F_BB, -1.0)
+         + tone(t, 0.2, F_LO, 2.0) + tone(t, 0.1, F_LO - 3 * F_BB, 0.0) + 1.5)
+    duration = 2 / F_BB
+    assert phasor(t, x, F_LO - F_BB, T0, duration) == pytest.approx(0.7 * np.exp(0.4j), abs=1e-4)
+    assert phasor(t, x, F_LO + F_BB, T0, duration) == pytest.approx(0.05 * np.exp(-1j), abs=1e-4)
+    assert phasor(t, x, F_LO, T0 + 0.5e-9, duration) == pytest.approx(0.2 * np.exp(2j), abs=1e-4)
+
+
+def test_phasor_of_sine_is_minus_j():
+    t = np.linspace(0, 10e-9, 4001)
+    value = phasor(t, np.sin(2 * np.pi * F_BB * t), F_BB, 1e-9, 1 / F_BB)
+    assert value == pytest.approx(-1j, abs=1e-5)
+
+
+@pytest.mark.parametrize("t0, duration, message", [
+    (-1e-9, 5e-9, "outside the data"),
+    (8e-9, 5e-9, "outside the data"),
+])
+def test_phasor_window_outside(t0, duration, message):
+    t = np.linspace(0, 10e-9, 2001)
+    with pytest.raises(ValueError, match=message):
+        phasor(t, np.cos(2 * np.pi * 1e9 * t), 1e9, t0, duration)
+
+
+def test_phasor_rejects_sparse_or_mismatched_data():
+    t = np.arange(0, 10e-9, 0.6e-9)
+    with pytest.raises(ValueError, match="over half a period"):
+        phasor(t, np.cos(2 * np.pi * 1e9 * t), 1e9, 1e-9, 5e-9)
+    with pytest.raises(ValueError, match="equal length"):
+        phasor(t, t[:-1], 1e9, 1e-9, 5e-9)
+
+
+def test_sideband_suppression_known_tones():
+    t = uneven_time(20e-9, 1.5e-12)
+    x = (tone(t, 0.5, F_LO - F_BB, 0.3) + tone(t, 0.005, F_LO + F_BB, -2.0)
+         + tone(t, 0.02, F_LO, 1.0) + tone(t, 0.01, F_LO + 3 * F_BB, 0.5) + 1.2)
+    suppression, wanted, image = sideband_suppression(t, x, F_LO, F_BB, T0)
+    assert suppression == pytest.approx(40.0, abs=0.01)
+    assert wanted == pytest.approx(0.5 * np.exp(0.3j), abs=1e-4)
+    assert image == pytest.approx(0.005 * np.exp(-2j), abs=1e-4)
+
+    swapped = tone(t, 0.005, F_LO - F_BB, 0.3) + tone(t, 0.5, F_LO + F_BB, -2.0)
+    assert sideband_suppression(t, swapped, F_LO, F_BB, T0)[0] == pytest.approx(-40.0, abs=0.01)
+
+
+def test_sideband_suppression_needs_two_periods():
+    t = uneven_time(20e-9, 1.0e-12)
+    x = tone(t, 1.0, F_LO - F_BB, 0.0) + tone(t, 1e-3, F_LO + F_BB, 0.0)
+    two = sideband_suppression(t, x, F_LO, F_BB, T0, periods=2)[0]
+    one = sideband_suppression(t, x, F_LO, F_BB, T0, periods=1)[0]
+    assert two == pytest.approx(60.0, abs=0.05)
+    assert abs(one - 60.0) > 1.0
+
+
+def test_sideband_suppression_without_wanted_tone():
+    t = np.linspace(0, 20e-9, 40001)
+    with pytest.raises(ValueError, match="no wanted sideband"):
+        sideband_suppression(t, np.zeros_like(t), F_LO, F_BB, T0)
+
+
+# -----------------------------------------------------------------------------
+# Envelope and wake-up
+# -----------------------------------------------------------------------------
+
+def test_cycle_envelope_step():
+    freq = F_LO - F_BB
+    t = uneven_time(20e-9, 2e-12)
+    amplitude = np.where(t < 10e-9, 0.2, 0.5)
+    t_mid, envelope = cycle_envelope(t, amplitude * np.cos(2 * np.pi * freq * t + 0.3),
+                                     freq, 5e-9, 15.3e-9)
+    period = 1 / freq
+    assert t_mid.size == 52
+    assert t_mid[0] == pytest.approx(5e-9 + period / 2)
+    assert np.diff(t_mid) == pytest.approx(np.full(51, period))
+    before = t_mid + period / 2 < 10e-9
+    after = t_mid - period / 2 > 10e-9
+    assert envelope[before] == pytest.approx(0.2, abs=2e-3)
+    assert envelope[after] == pytest.approx(0.5, abs=2e-3)
+    assert before.sum() + after.sum() == 51
+
+
+def test_cycle_envelope_too_short():
+    t = np.linspace(0, 10e-9, 10001)
+    with pytest.raises(ValueError, match="no whole period"):
+        cycle_envelope(t, np.cos(2 * np.pi * 1e9 * t), 1e9, 2e-9, 2.9e-9)
+
+
+def test_wake_time_exponential_rise():
+    t_mid = np.arange(0, 200e-9, 0.05e-9)
+    release, tau = 20e-9, 8e-9
+    rise = 0.3 * (1 - np.exp(-np.clip(t_mid - release, 0, None) / tau))
+    expected = tau * math.log(1 / (1 - 10 ** (-1 / 20)))
+    result = wake_time(t_mid, rise, release)
+    assert expected <= result < expected + 0.05e-9
+
+
+@pytest.mark.parametrize("excursion", [0.7, 1.2])
+def test_wake_time_takes_last_entry(excursion):
+    t_mid = np.arange(0, 100e-9, 1e-9)
+    amplitude = np.select([t_mid < 30e-9, t_mid < 35e-9, t_mid < 42e-9],
+                          [0.0, 1.0, excursion], 1.05)
+    assert wake_time(t_mid, amplitude, 20e-9, final=1.0) == pytest.approx(22e-9)
+
+
+@pytest.mark.parametrize("t_mid, amplitude, release, final, message", [
+    (np.arange(10) * 1e-9, np.linspace(0, 0.5, 10), 0.0, 1.0, "never settles"),
+    (np.array([]), np.array([]), 0.0, None, "empty"),
+    (np.arange(10) * 1e-9, np.ones(10), 20e-9, None, "ends before the release"),
+    (np.arange(10) * 1e-9, np.zeros(10), 0.0, None, "not positive"),
+    (np.arange(10) * 1e-9, np.ones(9), 0.0, None, "differ in length"),
+    (np.arange(100) * 1e-9, np.clip(1 - np.exp((85 - np.arange(100)) / 2), 0, None),
+     0.0, None, "too short"),
+])
+def test_wake_time_rejects(t_mid, amplitude, release, final, message):
+    with pytest.raises(ValueError, match=message):
+        wake_time(t_mid, amplitude, release, final=final)
+
+
+# -----------------------------------------------------------------------------
+# Device stress
+# -----------------------------------------------------------------------------
+
+# q1 has the highest Vce overall (1.6 at index 3) while off, which must be ignored
+Q1 = (np.array([0.5, 1.20, 0.9, 1.6]), np.array([1e-3, 2e-3, 1e-3, 1e-6]))
+Q2 = (np.array([0.4, 0.80, 1.3, 0.2]), np.array([1e-3, 1e-3, 5e-4, 1e-3]))
+Q3 = (np.array([1.45, 0.1, 0.1, 0.1]), np.array([20e-6, 1e-3, 1e-3, 1e-3]))
+
+
+def test_vce_max_worst_in_second_trace():
+    assert vce_max_conducting({"q1": Q1, "q2": Q2}) == (1.3, "q2", 2)
+    assert vce_max_conducting({"q2": Q2, "q1": Q1}) == (1.3, "q2", 2)
+
+
+def test_vce_max_worst_in_first_trace():
+    assert vce_max_conducting({"q3": Q3, "q2": Q2}) == (1.45, "q3", 0)
+    assert vce_max_conducting({"q2": Q2, "q3": Q3}) == (1.45, "q3", 0)
+    assert vce_max_conducting({"q2": Q2, "q3": Q3}, ic_min=50e-6) == (1.3, "q2", 2)
+
+
+@pytest.mark.parametrize("traces, message", [
+    ({}, "no device traces"),
+    ({"q1": (np.ones(4), np.zeros(4))}, "no device conducts"),
+    ({"q1": (np.ones(4), np.ones(3))}, "q1: vce and ic"),
+    ({"q1": Q1, "q2": (np.ones(5), np.ones(5))}, "q2: vce and ic"),
+    ({"q1": (np.array([1.0, np.nan]), np.ones(2))}, "non-finite"),
+])
+def test_vce_max_rejects(traces, message):
+    with pytest.raises(ValueError, match=message):
+        vce_max_conducting(traces)
+
+
+# -----------------------------------------------------------------------------
+# Compression
+# -----------------------------------------------------------------------------
+
+def test_dbm_from_peak():
+    assert dbm_from_peak(math.sqrt(0.02)) == pytest.approx(-10.0, abs=1e-9)
+    assert dbm_from_peak(1.0) == pytest.approx(10 * math.log10(5), abs=1e-9)
+    assert dbm_from_peak(1.0, r_load=50) == pytest.approx(10.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("vpk, r_load", [(0.0, 100), (-0.1, 100), (math.nan, 100), (0.1, 0)])
+def test_dbm_from_peak_rejects(vpk, r_load):
+    with pytest.raises(ValueError, match="must be positive"):
+        dbm_from_peak(vpk, r_load)
+
+
+def test_compression_db():
+    assert compression_db(20.0, -30.0, -11.2) == pytest.approx(1.2)
+
+
+def test_secant_finds_cube_root():
+    x, y, iterations = secant_search(lambda v: v ** 3, 8.0, 1.0, 3.0, 1e-9, 50)
+    assert x == pytest.approx(2.0, abs=1e-9)
+    assert y == pytest.approx(8.0, abs=1e-9)
+    assert 0 < iterations < 50
+
+
+def test_secant_on_rapp_amplifier():
+    gain, smoothness, compression = 10.0, 2.0, 1.2
+    out_peak = math.sqrt(2 * 100 * 1e-3 * 10 ** (-10 / 10))
+    linear_peak = out_peak * 10 ** (compression / 20)
+    ratio = (10 ** (compression * smoothness / 10) - 1) ** (1 / (2 * smoothness))
+    saturation = linear_peak / ratio
+
+    def output_dbm(input_dbm):
+        vin = math.sqrt(2 * 100 * 1e-3 * 10 ** (input_dbm / 10))
+        linear = gain * vin
+        vout = linear / (1 + (linear / saturation) ** (2 * smoothness)) ** (1 / (2 * smoothness))
+        return dbm_from_peak(vout)
+
+    x, y, _ = secant_search(output_dbm, -10.0, -40.0, -35.0, 0.01, 30)
+    assert y == pytest.approx(-10.0, abs=0.05)
+    assert compression_db(20 * math.log10(gain), x, y) == pytest.approx(compression, abs=0.05)
+
+
+def test_secant_rejects():
+    with pytest.raises(ValueError, match="after 2 iterations"):
+        secant_search(lambda v: math.atan(v), 1.5, 0.0, 0.1, 1e-6, 2)
+    with pytest.raises(ValueError, match="flat"):
+        secant_search(lambda v: 1.0, 2.0, 0.0, 1.0, 1e-6, 10)
+
+
+# -----------------------------------------------------------------------------
+# Carrier frequency and quadrature
+# -----------------------------------------------------------------------------
+
+def _carriers(lag_deg, f=5.25e9, points=4001):
+    t = np.sort(np.random.default_rng(7).uniform(0, 4e-9, points))
+    i = np.sin(2 * np.pi * f * t)
+    q = np.sin(2 * np.pi * f * t - np.radians(lag_deg))
+    return t, i, q
+
+
+def test_quadrature_reads_frequency_and_lag():
+    t, i, q = _carriers(87.0)
+    f, lag = quadrature(t, i, q, 0.5e-9)
+    assert f == pytest.approx(5.25e9, rel=1e-3)
+    assert lag == pytest.approx(87.0, abs=0.3)
+
+
+def test_quadrature_tells_lag_from_lead():
+    t, i, q = _carriers(-92.0)
+    _, lag = quadrature(t, i, q, 0.5e-9)
+    assert lag == pytest.approx(268.0, abs=0.3)
+
+
+def test_quadrature_half_frequency_is_not_missed():
+    t, i, q = _carriers(90.0, f=2.625e9)
+    f, _ = quadrature(t, i, q, 0.5e-9)
+    assert f == pytest.approx(2.625e9, rel=1e-3)
+
+
+def test_quadrature_fails_on_a_stuck_carrier():
+    t = np.linspace(0, 4e-9, 1000)
+    with pytest.raises(ValueError, match="too few"):
+        quadrature(t, np.ones_like(t), np.sin(t * 1e9), 0.5e-9)
+
+
+def test_quadrature_fails_on_mismatched_arrays():
+    with pytest.raises(ValueError, match="same length"):
+        quadrature(np.arange(10.0), np.arange(9.0), np.arange(10.0), 0)

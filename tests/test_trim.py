@@ -1,0 +1,159 @@
+# =============================================================================
+# test_trim.py
+# Known-answer tests of the imbalance estimate and trim choice
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from roamix.measure import phasor, sideband_suppression
+from roamix.trim import TrimResult, codes, imbalance, model_output
+
+F_LO = 5.25e9
+F_BB = 120e6
+T0   = 2e-9
+MID  = 16
+
+# Linear DACs, 0.40 deg and 0.08 dB per code, (2 code - 31) units
+UNITS       = 2 * np.arange(32) - 31
+PHASE_TABLE = np.radians(0.20 * UNITS)
+GAIN_TABLE  = 0.04 * UNITS
+
+
+def uneven_time(t_stop, mean_step, seed):
+    rng = np.random.default_rng(seed)
+    steps = mean_step * rng.uniform(0.5, 1.5, int(1.2 * t_stop / mean_step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[: np.searchsorted(t, t_stop) + 1]
+
+
+def baseband_phase(t, delay):
+    i_path = np.cos(2 * np.pi * F_BB * (t - delay))
+    return float(np.angle(phasor(t, i_path, F_BB, T0, 1 / F_BB)))
+
+
+def db(g):
+    return 20 * math.log10(1 + g)
+
+
+# -----------------------------------------------------------------------------
+# Signal model
+# -----------------------------------------------------------------------------
+
+def test_model_balanced_is_lower_sideband():
+    t = np.linspace(0, 10e-9, 20001)
+    out = model_output(t, F_LO, F_BB, 0.0, 0.0)
+    assert np.max(np.abs(out - np.cos(2 * np.pi * (F_LO - F_BB) * t))) < 1e-9
+
+
+def test_model_trims():
+    t = np.array([0.3e-9, 1.7e-9])
+    i_path, q_path = np.cos(2 * np.pi * F_BB * (t - 0.1e-9)), np.sin(2 * np.pi * F_BB * (t - 0.1e-9))
+    carrier = 2 * np.pi * F_LO * t
+    expected = ((i_path + 0.01 * q_path) * np.cos(carrier)
+                + 2 * 1.05 * q_path * np.sin(carrier + 0.02))
+    out = model_output(t, F_LO, F_BB, 0.05, 0.02, c=0.01, g_trim_db=20 * math.log10(2), delay=0.1e-9)
+    assert out == pytest.approx(expected, abs=1e-12)
+
+
+# -----------------------------------------------------------------------------
+# Imbalance
+# -----------------------------------------------------------------------------
+
+def test_imbalance_from_exact_phasors():
+    g, phi, theta_c, theta_b = 0.05, math.radians(-2.3), 0.7, -0.4
+    path = (1 + g) * np.exp(1j * phi)
+    wanted = (1 + path) / 2 * np.exp(1j * (theta_c - theta_b))
+    image = (1 - path) / 2 * np.exp(1j * (theta_c + theta_b))
+    assert imbalance(wanted, image, theta_b) == pytest.approx((g, phi), abs=1e-12)
+
+
+@pytest.mark.parametrize("g, phi_deg, delay", [(0.05, -2.3, 0.37e-9), (-0.05, 2.3, 1.1e-9)])
+def test_imbalance_from_uneven_transient(g, phi_deg, delay):
+    t = uneven_time(20e-9, 1.5e-12, seed=3)
+    out = model_output(t, F_LO, F_BB, g, math.radians(phi_deg), delay=delay)
+    _, wanted, image = sideband_suppression(t, out, F_LO, F_BB, T0)
+    theta_b = baseband_phase(t, delay)
+    assert theta_b == pytest.approx(-2 * math.pi * F_BB * delay, abs=1e-5)
+
+    g_found, phi_found = imbalance(wanted, image, theta_b)
+    assert db(g_found) == pytest.approx(db(g), abs=0.02)
+    assert math.degrees(phi_found) == pytest.approx(phi_deg, abs=0.05)
+
+    # the baseband phase with the opposite sign must give a clearly wrong answer
+    _, phi_wrong = imbalance(wanted, image, -theta_b)
+    assert abs(math.degrees(phi_wrong) - phi_deg) > 1.0
+
+
+@pytest.mark.parametrize("wanted, image", [(0, 0.01), (0.5, -0.5)])
+def test_imbalance_rejects(wanted, image):
+    with pytest.raises(ValueError):
+        imbalance(wanted, image, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Trim procedure
+# -----------------------------------------------------------------------------
+
+# Needs: case 1 -phi = +2.1 deg (code 21 gives 2.2) and -0.459 dB (code 10 gives
+# -0.44), case 2 -1.9 deg (code 11 gives -1.8) and +0.422 dB (code 21 gives
+# 0.44). Taking code 16 as zero moves each need by one unit across a code
+# boundary, to the codes in the last column.
+TRIM_CASES = [
+    (0.055, -2.1, 0.37e-9, (21, 10), (20, 9)),
+    (-0.047, 1.9, 1.1e-9, (11, 21), (10, 20)),
+]
+
+
+@pytest.mark.parametrize("g, phi_deg, delay, expected, mid_as_zero", TRIM_CASES)
+def test_trim_procedure(g, phi_deg, delay, expected, mid_as_zero):
+    t = uneven_time(20e-9, 1.5e-12, seed=7)
+    phi = math.radians(phi_deg)
+    theta_b = baseband_phase(t, delay)
+
+    mid = model_output(t, F_LO, F_BB, g, phi, c=math.tan(PHASE_TABLE[MID]),
+                       g_trim_db=GAIN_TABLE[MID], delay=delay)
+    _, wanted, image = sideband_suppression(t, mid, F_LO, F_BB, T0)
+    g_mid, phi_mid = imbalance(wanted, image, theta_b)
+    result = codes(g_mid, phi_mid, PHASE_TABLE, GAIN_TABLE, measured_at=(MID, MID))
+
+    assert isinstance(result, TrimResult)
+    assert db(result.g) == pytest.approx(db(g), abs=0.02)
+    assert result.phi_deg == pytest.approx(phi_deg, abs=0.05)
+    assert (result.phase_code, result.gain_code) == expected
+    assert not result.at_end
+
+    ignored = codes(g_mid, phi_mid, PHASE_TABLE, GAIN_TABLE)
+    assert (ignored.phase_code, ignored.gain_code) == mid_as_zero
+
+    trimmed = model_output(t, F_LO, F_BB, g, phi, c=math.tan(PHASE_TABLE[result.phase_code]),
+                           g_trim_db=GAIN_TABLE[result.gain_code], delay=delay)
+    assert sideband_suppression(t, trimmed, F_LO, F_BB, T0)[0] >= 45.0
+
+
+def test_codes_beyond_range_hit_ends():
+    high = codes(-0.3, math.radians(-9.0), PHASE_TABLE, GAIN_TABLE)
+    assert (high.phase_code, high.gain_code, high.at_end) == (31, 31, True)
+    low = codes(0.3, math.radians(9.0), PHASE_TABLE, GAIN_TABLE)
+    assert (low.phase_code, low.gain_code, low.at_end) == (0, 0, True)
+
+
+def test_codes_follow_measured_table():
+    # a measured gain table with an offset and a bent top end
+    gain_table = GAIN_TABLE + 0.1
+    gain_table[24:] = gain_table[23] + 0.02 * np.arange(1, 9)
+    result = codes(10 ** (-0.8 / 20) - 1, math.radians(0.1), PHASE_TABLE, gain_table)
+    assert (result.phase_code, result.gain_code) == (15, 28)
+
+
+@pytest.mark.parametrize("phase_table, gain_table, measured_at, message", [
+    (PHASE_TABLE[:31], GAIN_TABLE, None, "phase_table must hold 32"),
+    (PHASE_TABLE, np.append(GAIN_TABLE[:31], np.nan), None, "gain_table must hold 32"),
+    (PHASE_TABLE, GAIN_TABLE, (16, 32), "outside 0 to 31"),
+    (PHASE_TABLE, GAIN_TABLE, (-1, 16), "outside 0 to 31"),
+])
+def test_codes_rejects(phase_table, gain_table, measured_at, message):
+    with pytest.raises(ValueError, match=message):
+        codes(0.01, 0.01, phase_table, gain_table, measured_at=measured_at)
