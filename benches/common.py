@@ -33,9 +33,28 @@ class Context:
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         write_spiceinit(self.dir)
 
-    def deck(self, name, title, body, top=True):
+    def header_at(self, vdd, temp):
+        """A copy of the run's header at another supply and temperature.
+
+        Models, corner and seed stay as signoff wrote them, so a deck built on
+        it draws the same mismatch as one built on the header itself.
+        """
+        with open(self.header) as handle:
+            lines = handle.read().splitlines()
+        temps = [i for i, line in enumerate(lines) if line.lower().startswith(".temp ")]
+        vdds = [i for i, line in enumerate(lines) if line.replace(" ", "").lower().startswith(".paramvdd=")]
+        if len(temps) != 1 or len(vdds) != 1:
+            raise RuntimeError(f"{self.header}: expected one .temp and one vdd line")
+        lines[temps[0]] = f".temp {temp:g}"
+        lines[vdds[0]] = f".param vdd={vdd:g}"
+        path = os.path.join(self.dir, f"header_{vdd:g}V_{temp:g}C.spice")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return path
+
+    def deck(self, name, title, body, top=True, header=None):
         """Write a deck in the run folder: header, cells, top level, body."""
-        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        lines = [title, f".include {header or self.header}", f".include {self.netlist}"]
         if top:
             lines.append(f".include {TOP}")
         text = "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"

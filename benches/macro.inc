@@ -37,6 +37,9 @@ Xdut  vcc 0 lop lon bbip bbin bbqp bbqn pd ph4 ph3 ph2 ph1 ph0 gn4 gn3 gn2 gn1 g
 +     outp outn roamix
 Rload outp outn 100
 
+* the PTAT loop also has a zero-current solution: start the operating point near the live one
+.nodeset v(xdut.xbias.pg)={vdd - 1.02}
+
 * divider state, since an operating point leaves the latches metastable
 .ic v(xdut.xcore.xdiv.a_p)={vdd-0.05} v(xdut.xcore.xdiv.a_n)={vdd-0.33}
 +   v(xdut.xcore.xdiv.b_p)={vdd-0.05} v(xdut.xcore.xdiv.b_n)={vdd-0.33}

@@ -14,6 +14,9 @@ LO_HIGH = 0.3
 LO_LOW = 0.7
 LO_MID = 0.5
 
+# a live replica has about 0.75 V/V from baseband to output
+MIN_GAIN = 0.1
+
 REPLICA = """
 * -----------------------------------------------------------------------------
 * code-step replica: signal path with its quads held by DC
@@ -21,6 +24,8 @@ REPLICA = """
 Vsvcc  svcc 0 {vdd}
 Vspd   spd  0 0
 Xsbias svcc 0 spd snlo snsig svcm svlob roamix_bias
+* the PTAT loop also has a zero-current solution: start the operating point near the live one
+.nodeset v(xsbias.pg)={vdd - 1.02}
 
 * LO buffer output resistance stands behind each held quad base
 Vsip   svip 0 {vdd - 0.3}
@@ -105,6 +110,9 @@ def sweep(session, vdd):
     session.command(_set_lo(vdd, "high", "mid"))
     session.command(_excite("i"))
     main_i = _transfer(session, "hi")
+    if abs(main_i) < MIN_GAIN:
+        raise RuntimeError(f"replica passes no signal (gain {abs(main_i):.3g}): "
+                           "its bias or operating point failed")
     session.command(_excite("q"))
     injected = []
     for code in CODES:
@@ -120,6 +128,8 @@ def sweep(session, vdd):
         q_path.append(_transfer(session, f"hg{code}"))
     q_path = np.array(q_path)
     reference = (q_path[15] + q_path[16]) / 2
+    if abs(reference) < MIN_GAIN:
+        raise RuntimeError(f"replica Q path passes no signal (gain {abs(reference):.3g})")
     gain_table = 20 * np.log10(np.abs(q_path / reference))
     return phase_table, gain_table, float(np.angle(main_i))
 

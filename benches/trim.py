@@ -8,7 +8,7 @@ import sys
 
 from common import Context, stimulus
 from roamix.measure import sideband_suppression
-from roamix.spice import Session, read_wrdata
+from roamix.spice import Session, read_measures, read_wrdata
 from roamix.trim import codes, imbalance
 import steps
 
@@ -19,93 +19,121 @@ TRIM_VDD = 2.5
 TRIM_TEMP = 27
 ENDS = [(vdd, temp) for vdd in (2.375, 2.625) for temp in (-20, 85)]
 
+# The operating point of the whole macro at the ends sometimes fails to
+# converge in one form and converges in another; a failed run is tried again
+# with a smaller or larger gmin, which changes no figure by a measurable amount.
+RETRIES = ["", ".option gmin=1e-9", ".option gmin=1e-11"]
+
+# devices whose drawn emitter area marks the mismatch draw of a start
+MARKED = ["xdut.xpath.xmixi.xq1", "xdut.xpath.xmixi.xq2", "xdut.xpath.xmixq.xq1",
+          "xdut.xpath.xmixq.xq2", "xdut.xcore.xdiv.xqadp", "xdut.xcore.xdiv.xqbdp"]
+
 BODY = """
 .param fclk = 10.5e9
 .param fbb  = 120e6
 .param abb  = 0.075
-.param ph   = 16
-.param gn   = 16
+.param ph   = {ph}
+.param gn   = {gn}
 
 Vpd   pd   0 0
 {stimulus}
-{replica}
+.control
+{marks}
+save v(outp) v(outn)
+tran 1p 18.7n 0 2p
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata {wave} vout
+.endc
 """
 
 
+def marks():
+    lines = []
+    for number, device in enumerate(MARKED):
+        lines += [f"let mark = @q.{device}.qnpn13g2[area]", f"echo \"mark{number} = $&mark\""]
+    return "\n".join(lines)
+
+
 class Trim:
+    """Each condition is its own ngspice start on the same netlist and seed.
+
+    A start draws its mismatch while the netlist is read, in netlist order,
+    so every start of this bench draws the same values; the drawn emitter
+    areas of a few devices are compared to show it.
+    """
+
     def __init__(self, context):
         self.context = context
-        body = BODY.replace("{stimulus}", stimulus()).replace(
-            "{replica}", steps.replica_text())
-        deck = context.deck("trim.sp", "roamix production trim, one session", body)
-        self.session = Session(deck, context.dir)
-        self.session.command("set wr_singlescale\nset wr_vecnames")
         self.runs = 0
-
-    def conditions(self, vdd, temp, ph=16, gn=16):
-        # reset re-reads .temp, so the temperature goes in after it
-        self.session.command(f"alterparam vdd = {vdd}\nalterparam ph = {ph}\n"
-                             f"alterparam gn = {gn}\nreset\noption temp = {temp}")
-
-    def fingerprint(self):
-        # output offset of the shared load at the operating point: any new
-        # mismatch draw moves it
-        values = self.session.measures(
-            "op\nlet offset = v(xdut.xpath.sl_p) - v(xdut.xpath.sl_n)\n"
-            "echo \"offset = $&offset\"", ["offset"])
-        return values["offset"]
+        self.first_marks = None
 
     def suppression(self, vdd, temp, ph, gn):
-        self.conditions(vdd, temp, ph, gn)
         self.runs += 1
-        name = f"trim_run{self.runs}.txt"
-        self.session.command(f"alter Vspd dc = {vdd}\nsave v(outp) v(outn)\n"
-                             "tran 1p 18.7n 0 2p\nlet vout = v(outp) - v(outn)\n"
-                             f"wrdata {name} vout\ndestroy all", timeout_s=3600)
-        wave = read_wrdata(os.path.join(self.context.dir, name), ["vout"])
-        return sideband_suppression(wave["time"], wave["vout"], F_LO, F_BB, T_START)
+        wave = f"trim_run{self.runs}.txt"
+        body = (BODY.replace("{stimulus}", stimulus()).replace("{marks}", marks())
+                .replace("{wave}", wave).replace("{ph}", str(ph)).replace("{gn}", str(gn)))
+        header = self.context.header_at(vdd, temp)
+        for attempt, option in enumerate(RETRIES):
+            deck = self.context.deck(f"trim_run{self.runs}.sp",
+                                     f"roamix trim run {self.runs}: {vdd} V, {temp} C, "
+                                     f"codes {ph} {gn}", option + "\n" + body, header=header)
+            try:
+                log = self.context.run(deck, minutes=20)
+                break
+            except RuntimeError as failure:
+                print(f"run {self.runs} attempt {attempt + 1} failed: "
+                      f"{str(failure).splitlines()[0]}")
+                if attempt == len(RETRIES) - 1:
+                    raise
+        drawn = read_measures(log, [f"mark{number}" for number in range(len(MARKED))])
+        if self.first_marks is None:
+            self.first_marks = drawn
+        elif drawn != self.first_marks:
+            raise RuntimeError(f"run {self.runs} drew another mismatch: {drawn} "
+                               f"against {self.first_marks}")
+        data = read_wrdata(os.path.join(self.context.dir, wave), ["vout"])
+        return sideband_suppression(data["time"], data["vout"], F_LO, F_BB, T_START)
 
-    def steps(self):
-        self.conditions(TRIM_VDD, TRIM_TEMP)
-        self.session.command(f"alter Vpd dc = {TRIM_VDD}")
-        return steps.sweep(self.session, TRIM_VDD)
+
+def code_steps(context):
+    # The replica holds copies of the signal path's devices, so its draw is
+    # its own; it shares the corner and the seed of this run.
+    body = steps.replica_text() + "\n.control\nop\n.endc\n"
+    deck = context.deck("steps.sp", "roamix trim code steps, quads held by DC", body,
+                        header=context.header_at(TRIM_VDD, TRIM_TEMP))
+    session = Session(deck, context.dir, log_name="steps.log")
+    try:
+        return steps.sweep(session, TRIM_VDD)
+    finally:
+        session.close()
 
 
 def main():
     context = Context()
+    phase_table, gain_table, theta_b = code_steps(context)
     trim = Trim(context)
-    try:
-        before = trim.fingerprint()
-        phase_table, gain_table, theta_b = trim.steps()
-        untrimmed, wanted, image = trim.suppression(TRIM_VDD, TRIM_TEMP, 16, 16)
-        g, phi = imbalance(wanted, image, theta_b)
-        result = codes(g, phi, phase_table, gain_table, measured_at=(16, 16))
-        trimmed, _, _ = trim.suppression(TRIM_VDD, TRIM_TEMP,
-                                         result.phase_code, result.gain_code)
-        ends = [(trim.suppression(vdd, temp, result.phase_code, result.gain_code)[0],
-                 vdd, temp) for vdd, temp in ENDS]
-        trim.conditions(context.vdd, context.temp)
-        after = trim.fingerprint()
-    finally:
-        trim.session.close()
+    untrimmed, wanted, image = trim.suppression(TRIM_VDD, TRIM_TEMP, 16, 16)
+    g, phi = imbalance(wanted, image, theta_b)
+    result = codes(g, phi, phase_table, gain_table, measured_at=(16, 16))
+    trimmed, _, _ = trim.suppression(TRIM_VDD, TRIM_TEMP, result.phase_code, result.gain_code)
+    ends = [(trim.suppression(vdd, temp, result.phase_code, result.gain_code)[0], vdd, temp)
+            for vdd, temp in ENDS]
 
-    if abs(after - before) > 1e-9:
-        print(f"mismatch draw changed within the session: offset {before:.9e} "
-              f"then {after:.9e} V")
-        return 1
-    print(f"mismatch draw unchanged over {trim.runs} runs: offset {before:.6e} V")
-    worst = min(ends)
+    print(f"mismatch draw the same in all {trim.runs} runs (marked emitter areas "
+          + ", ".join(f"{value:.6f}" for value in trim.first_marks.values()) + ")")
     for value, vdd, temp in ends:
         print(f"end {vdd} V {temp} C: {value:.2f} dBc")
     print(f"untrimmed_dbc = {untrimmed:.2f}")
-    print(f"gain_error_db = {20 * math.log10(1 + g):.4f}")
-    print(f"phase_error_deg = {result.phi_deg:.3f}")
+    print(f"untrimmed_gain_db = {20 * math.log10(1 + g):.4f}")
+    print(f"untrimmed_phase_deg = {result.phi_deg:.3f}")
     print(f"phase_code = {result.phase_code}")
     print(f"gain_code = {result.gain_code}")
     if result.at_end:
         print("a trim code reached the end of its range")
     print(f"trimmed_dbc = {trimmed:.2f}")
-    print(f"ends_dbc = {worst[0]:.2f}")
+    print(f"ends_dbc = {min(ends)[0]:.2f}")
     return 0
 
 

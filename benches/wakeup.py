@@ -10,6 +10,7 @@ from common import TOP, Context, stimulus
 
 from roamix.measure import cycle_envelope, vce_max_conducting, wake_time
 from roamix.netlist import npn_devices
+from roamix.spice import read_raw
 
 F_WANTED   = 5.25e9 - 120e6
 # release is timed from the middle of the PD edge, the envelope ends where
@@ -23,28 +24,6 @@ IC_MIN     = 10e-6
 
 def current(path):
     return f"@q.{path}.qnpn13g2[ic]"
-
-
-def read_raw(path):
-    """Vectors of a binary ngspice raw file holding one real plot."""
-    with open(path, "rb") as handle:
-        data = handle.read()
-    head, marker, body = data.partition(b"Binary:\n")
-    if not marker:
-        raise RuntimeError(f"{path}: not a binary raw file")
-    lines = head.decode(errors="replace").splitlines()
-    fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip()
-              for line in lines if ":" in line and not line.startswith("\t")}
-    if "complex" in fields.get("Flags", ""):
-        raise RuntimeError(f"{path}: complex plot where a transient was expected")
-    count = int(fields["No. Variables"])
-    points = int(fields["No. Points"])
-    start = lines.index("Variables:") + 1
-    names = [line.split()[1].lower() for line in lines[start:start + count]]
-    # ngspice writes a saved device quantity as i(@...), so drop the wrapper
-    names = [name[2:-1] if name.startswith("i(@") else name for name in names]
-    values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
-    return {name: values[:, index] for index, name in enumerate(names)}
 
 
 def main():

@@ -15,7 +15,7 @@
 XP1   na   pgb  vcc  vcc  sg13_hv_pmos w=10u l=0.5u ng=2 as=3.1p ad=3.1p ps=20.6u pd=20.6u   ; 50 uA unit source, Vsd over 1 V
 XP2   nb   pgb  vcc  vcc  sg13_hv_pmos w=10u l=0.5u ng=2 as=3.1p ad=3.1p ps=20.6u pd=20.6u   ; matched to XP1
 XQ1   na   na   vss  vss  npn13G2 Nx=1                                                   ; 0.8 mA/um2, far below peak fT: a DC device
-XR1   nb   nc   vss  rppd w=2u l=7.8u                                                    ; VT ln8 / 50 uA = 1.08 kohm
+XR1   nb   nc   vss  rppd w=2u l=7.2u                                                    ; VT ln8 over 50 uA with the amplifier offset
 XQ2a  nc   nc   vss  vss  npn13G2 Nx=1                                                   ; eight units against one
 XQ2b  nc   nc   vss  vss  npn13G2 Nx=1
 XQ2c  nc   nc   vss  vss  npn13G2 Nx=1
@@ -26,7 +26,7 @@ XQ2g  nc   nc   vss  vss  npn13G2 Nx=1
 XQ2h  nc   nc   vss  vss  npn13G2 Nx=1
 
 * loop amplifier: PMOS pair, output on the na side for negative feedback
-XP3   ntail pgb vcc  vcc  sg13_hv_pmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6u pd=40.6u  ; 100 uA tail, two copies of the core current
+XP3   ntail pgb vcc  vcc  sg13_hv_pmos w=40u l=0.5u ng=4 as=12.4p ad=12.4p ps=80.6u pd=80.6u ; 200 uA tail slews the gate line after the kick
 XP4   nx   na   ntail vcc sg13_hv_pmos w=40u l=1u ng=4 as=12.4p ad=12.4p ps=80.6u pd=80.6u ; wide, low overdrive: inputs sit at one Vbe
 XP5   nm   nb   ntail vcc sg13_hv_pmos w=40u l=1u ng=4 as=12.4p ad=12.4p ps=80.6u pd=80.6u ; matched to XP4
 XN1   nm   nm   vss  vss  sg13_hv_nmos w=4u l=2u ng=1 as=1.24p ad=1.24p ps=8.6u pd=8.6u     ; mirror load, long for gain
@@ -40,7 +40,7 @@ XN3   nsu  nsu  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 as=3.1p ad=3.1p ps=20.6
 XN4   nst  nsu  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 as=3.1p ad=3.1p ps=20.6u pd=20.6u  ; sinks 50 uA against the 10 uA pull-up
 XP7   nst  pd   vcc  vcc  sg13_hv_pmos w=1u l=2u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u      ; 10 uA pull-up, off in power-down
 XN5   nkick nst vss  vss  sg13_hv_nmos w=4u l=0.5u ng=1 as=1.24p ad=1.24p ps=8.6u pd=8.6u
-XR2   pgb  nkick vss rppd w=1u l=11u                                                     ; 3 kohm limits the kick
+XR2   pgb  nkick vss rppd w=1u l=33u                                                     ; 9 kohm limits the kick, so the gate line does not overshoot
 
 * power-down: gate line to VCC, core bases and start-up node to VSS
 XP8   pgb  pdb  vcc  vcc  sg13_hv_pmos w=4u l=0.5u ng=1 as=1.24p ad=1.24p ps=8.6u pd=8.6u
@@ -59,11 +59,13 @@ XP11  isig pgb  vcc  vcc  sg13_hv_pmos w=40u l=0.5u ng=8 as=12.4p ad=12.4p ps=80
 .subckt roamix_bias_lines vcc vss pd ilo isig nlo nsig vcm vlob
 
 * divider and LO buffer line: four-unit reference, a follower charges the tail gates
-XN1   ilo  nlo  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.1p ad=3.1p ps=20.6u pd=20.6u ; 200 uA reference
-XN2   vcc  ilo  nlo  vss  sg13_hv_nmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6u pd=40.6u     ; gate-charging follower
-XR1   nlo  vss  vss  rppd w=0.5u l=40u                                                        ; 20 kohm keeps the follower on
+XN1   ilo  nlr  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.1p ad=3.1p ps=20.6u pd=20.6u ; 200 uA reference
+XN2   vcc  ilo  nlr  vss  sg13_hv_nmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6u pd=40.6u     ; gate-charging follower
+XR1   nlr  vss  vss  rppd w=0.5u l=40u                                                        ; 20 kohm keeps the follower on
 XC1   ilo  vss  cap_cmim w=8u l=8u                                                            ; 0.1 pF steadies the follower loop
+XR6   nlr  nlo  vss  rppd w=2u l=2u                                                           ; 300 ohm damps the follower loop against the tail gates
 XN3   nlo  pd   vss  vss  sg13_hv_nmos w=8u l=0.5u ng=2 as=2.48p ad=2.48p ps=16.6u pd=16.6u
+XN12  nlr  pd   vss  vss  sg13_hv_nmos w=8u l=0.5u ng=2 as=2.48p ad=2.48p ps=16.6u pd=16.6u
 XN4   ilo  pd   vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u
 
 * signal-path line: released 2 to 3 ns after nlo through the RC, pulled down at once by PD

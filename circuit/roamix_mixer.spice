@@ -29,19 +29,14 @@ XCW1  ap   vss  cparasitic  c=10f
 XCW2  an   vss  cparasitic  c=10f
 XCW3  ta   vss  cparasitic  c=20f
 XCW4  tb   vss  cparasitic  c=20f
-.ends roamix_inject
 
-* ----------------------------------------------------------------------------
-* Dummy injection load for the I baseband
-* ----------------------------------------------------------------------------
-.subckt roamix_inject_dummy vcc vss tp tn
-
-* The idle pairs' emitters need a DC path; a floating emitter node leaves the
-* matrix singular at some operating points.
-XINJ  vcc  vss  tp   tn   ta   tb   vcc  vcc  roamix_inject
+* Bleeds hold the emitters of an idle pair (the I baseband's dummy loads have
+* no DAC); a floating emitter node leaves the matrix singular. Equal on ta and
+* tb, so the net injection does not move.
 XRA   ta   vss  vss  rppd  w=0.5u  l=192u     $ 100 kohm, a few uA
 XRB   tb   vss  vss  rppd  w=0.5u  l=192u     $ 100 kohm
-.ends roamix_inject_dummy
+.ends roamix_inject
+
 
 * ----------------------------------------------------------------------------
 * Mixer

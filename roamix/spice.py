@@ -115,6 +115,31 @@ def read_measures(log_text, names):
     return values
 
 
+def read_raw(path):
+    """Vectors of a binary ngspice raw file holding one real plot."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise ValueError(f"{path}: not a binary raw file")
+    lines = head.decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip()
+              for line in lines if ":" in line and not line.startswith("\t")}
+    if "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path}: complex plot where a transient was expected")
+    count = int(fields["No. Variables"])
+    points = int(fields["No. Points"])
+    start = lines.index("Variables:") + 1
+    names = [line.split()[1].lower() for line in lines[start:start + count]]
+    # ngspice writes a saved device quantity as i(@...), so drop the wrapper
+    names = [name[2:-1] if name.startswith("i(@") else name for name in names]
+    if len(body) < 8 * count * points:
+        raise ValueError(f"{path}: {len(body)} bytes of data where {count} vectors "
+                         f"of {points} points need {8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
 # -----------------------------------------------------------------------------
 # Batch runs
 # -----------------------------------------------------------------------------

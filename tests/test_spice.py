@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from roamix.spice import Session, read_measures, read_wrdata, run_ngspice
+from roamix.spice import Session, read_measures, read_raw, read_wrdata, run_ngspice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -242,3 +242,47 @@ def test_session_reads_long_output_to_its_marker(tmp_path):
         session.close()
     assert sum(1 for line in lines if line.strip()[:1].isdigit()) > 1000
     assert again["x"] == 3
+
+
+# -----------------------------------------------------------------------------
+# Binary raw files
+# -----------------------------------------------------------------------------
+
+RAW_DECK = """raw test
+V1 a 0 pwl(0 0 1u 1)
+R1 a b 1k
+R2 b 0 3k
+.control
+tran 10n 1u
+set filetype=binary
+write rc.raw v(a) v(b)
+.endc
+.end
+"""
+
+
+def _raw(tmp_path):
+    (tmp_path / "raw.sp").write_text(RAW_DECK)
+    run_ngspice("raw.sp", tmp_path, timeout_s=60)
+    return tmp_path / "rc.raw"
+
+
+def test_read_raw_gives_the_divider_ramp(tmp_path):
+    wave = read_raw(_raw(tmp_path))
+    assert np.all(np.diff(wave["time"]) > 0)
+    assert wave["v(b)"][-1] == pytest.approx(0.75, rel=1e-6)
+    assert np.allclose(wave["v(b)"], 0.75 * wave["v(a)"], atol=1e-9)
+
+
+def test_read_raw_fails_on_a_cut_file(tmp_path):
+    path = _raw(tmp_path)
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(ValueError, match="bytes of data"):
+        read_raw(path)
+
+
+def test_read_raw_fails_on_a_text_file(tmp_path):
+    path = tmp_path / "text.raw"
+    path.write_text("Title: x\nNo. Variables: 1\nValues:\n0 1\n")
+    with pytest.raises(ValueError, match="not a binary raw file"):
+        read_raw(path)
