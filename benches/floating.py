@@ -21,11 +21,17 @@ IMPEDANCE    = re.compile(r"^output_impedance_at_v\(([^)]+)\)\s*=\s*(\S+)", re.M
 
 
 def open_pins(text):
-    """The stimulus less its LO and baseband sources, so those pins float."""
+    """The stimulus less its LO and baseband sources, so those pins float.
+
+    Its .nodeset goes too: ngspice 45 crashes in .tf after one, and in
+    power-down the bias loop has only its off state to find.
+    """
     kept, dropped = [], set()
     for line in text.splitlines():
         words = line.split()
         name = words[0].lower() if words else ""
+        if name == ".nodeset":
+            continue
         if name in PIN_DRIVERS:
             dropped.add(name)
         else:

@@ -16,19 +16,19 @@ Vds   ds 0 0.45
 Xts   ds nsig 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=370 as=3.1p ad=3.1p ps=20.6u pd=20.6u
 
 .control
-* fast ramp: settled value 5 us after the ramp, checked 200 ns after it
+* fast ramp: settled value near 5 us, checked 200 ns after the ramp
 tran 0.1n 5.001u 0 5n uic
 meas tran i_early find i(Vdl) at=200n
-meas tran i_settled avg i(Vdl) from=4.99u to=5u
+meas tran i_settled find i(Vdl) at=4.9u
 let settle_ratio = i_early / i_settled
 echo "settle_ratio = $&settle_ratio"
 
-* slow ramp: 1 us after a 100 us ramp against the fast ramp's settled value
+* slow ramp: 0.9 us after a 100 us ramp, against the fast ramp's settled value
 let settled_fast = i_settled
 alterparam tramp = 100u
 reset
 tran 10n 101u 0 20n uic
-meas tran i_slow avg i(Vdl) from=100.99u to=101u
+meas tran i_slow find i(Vdl) at=100.9u
 let settle_ratio = i_slow / tran1.settled_fast
 echo "settle_ratio = $&settle_ratio"
 .endc

@@ -14,15 +14,19 @@ import steps
 
 F_LO = 5.25e9
 F_BB = 120e6
-T_START = 2e-9
 TRIM_VDD = 2.5
 TRIM_TEMP = 27
 ENDS = [(vdd, temp) for vdd in (2.375, 2.625) for temp in (-20, 85)]
 
-# The operating point of the whole macro at the ends sometimes fails to
-# converge in one form and converges in another; a failed run is tried again
-# with a smaller or larger gmin, which changes no figure by a measurable amount.
-RETRIES = ["", ".option gmin=1e-9", ".option gmin=1e-11"]
+# The active operating point of the whole macro at 85 C often fails to
+# converge in one form and converges in another. A failed run is tried with a
+# larger and a smaller gmin, then from the power-down operating point with PD
+# released at once, its window starting after the wake-up and the HBTs'
+# thermal settling (5 ns time constant).
+STARTS = [("operating point", "", "0", 2e-9),
+          ("operating point, gmin 1e-10", ".option gmin=1e-10", "0", 2e-9),
+          ("operating point, gmin 1e-11", ".option gmin=1e-11", "0", 2e-9),
+          ("release from power-down", "", "pwl(0 {vdd} 0.1n {vdd} 0.2n 0)", 40e-9)]
 
 # devices whose drawn emitter area marks the mismatch draw of a start
 MARKED = ["xdut.xpath.xmixi.xq1", "xdut.xpath.xmixi.xq2", "xdut.xpath.xmixq.xq1",
@@ -35,12 +39,12 @@ BODY = """
 .param ph   = {ph}
 .param gn   = {gn}
 
-Vpd   pd   0 0
+Vpd   pd   0 {pd}
 {stimulus}
 .control
 {marks}
 save v(outp) v(outn)
-tran 1p 18.7n 0 2p
+tran 1p {stop} 0 2p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
@@ -72,20 +76,22 @@ class Trim:
     def suppression(self, vdd, temp, ph, gn):
         self.runs += 1
         wave = f"trim_run{self.runs}.txt"
-        body = (BODY.replace("{stimulus}", stimulus()).replace("{marks}", marks())
-                .replace("{wave}", wave).replace("{ph}", str(ph)).replace("{gn}", str(gn)))
         header = self.context.header_at(vdd, temp)
-        for attempt, option in enumerate(RETRIES):
+        for attempt, (start, option, pd, t_start) in enumerate(STARTS):
+            body = (BODY.replace("{stimulus}", stimulus()).replace("{marks}", marks())
+                    .replace("{wave}", wave).replace("{ph}", str(ph)).replace("{gn}", str(gn))
+                    .replace("{pd}", pd).replace("{stop}", f"{t_start + 2 / F_BB + 50e-12:.5g}"))
             deck = self.context.deck(f"trim_run{self.runs}.sp",
                                      f"roamix trim run {self.runs}: {vdd} V, {temp} C, "
-                                     f"codes {ph} {gn}", option + "\n" + body, header=header)
+                                     f"codes {ph} {gn}, {start}", option + "\n" + body,
+                                     header=header)
             try:
                 log = self.context.run(deck, minutes=20)
                 break
             except RuntimeError as failure:
-                print(f"run {self.runs} attempt {attempt + 1} failed: "
+                print(f"run {self.runs} from the {start} failed: "
                       f"{str(failure).splitlines()[0]}")
-                if attempt == len(RETRIES) - 1:
+                if attempt == len(STARTS) - 1:
                     raise
         drawn = read_measures(log, [f"mark{number}" for number in range(len(MARKED))])
         if self.first_marks is None:
@@ -94,7 +100,7 @@ class Trim:
             raise RuntimeError(f"run {self.runs} drew another mismatch: {drawn} "
                                f"against {self.first_marks}")
         data = read_wrdata(os.path.join(self.context.dir, wave), ["vout"])
-        return sideband_suppression(data["time"], data["vout"], F_LO, F_BB, T_START)
+        return sideband_suppression(data["time"], data["vout"], F_LO, F_BB, t_start)
 
 
 def code_steps(context):

@@ -30,11 +30,6 @@ XCW2  an   vss  cparasitic  c=10f
 XCW3  ta   vss  cparasitic  c=20f
 XCW4  tb   vss  cparasitic  c=20f
 
-* Bleeds hold the emitters of an idle pair (the I baseband's dummy loads have
-* no DAC); a floating emitter node leaves the matrix singular. Equal on ta and
-* tb, so the net injection does not move.
-XRA   ta   vss  vss  rppd  w=0.5u  l=192u     $ 100 kohm, a few uA
-XRB   tb   vss  vss  rppd  w=0.5u  l=192u     $ 100 kohm
 .ends roamix_inject
 
 

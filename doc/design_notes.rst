@@ -78,28 +78,58 @@ its fix. All were seen on the schematic with the runs named.
 
 1.13 Idle dummy pairs left the matrix singular
    Seen in the trim bench. The dummy injection loads on the I baseband had
-   floating emitter nodes, and the operating point of one gain code failed.
-   Each trim pair's emitter node now has a 100 kohm bleed to VSS, equal on both
-   nodes so that the net injection does not move.
+   floating emitter nodes, and the operating point of one gain code failed. A
+   first fix put a 100 kohm bleed on every trim pair's emitter node, which
+   made the pairs conduct from the baseband common mode in power-down: 62 uA
+   at fast_hot in the pdcurrent bench of the first whole sign-off run. The
+   bleeds are gone, and the dummy pairs now have their emitters on the
+   baseband pins, so they stay off (|Vbe| under 0.15 V at full scale). The
+   pdcurrent bench then read 0.24 uA at fast_hot.
 
-1.14 Trim code sweep failed with the macro unpowered
-   Seen in the trim bench. The macro's supply was set to zero during the
-   replica's AC sweep while its inputs were still driven, and the operating
-   point did not converge. The macro is now held in power-down during the
-   sweep, and the replica during the macro's transients.
+1.14 Trim code sweep in the macro's session did not converge
+   Seen in the trim bench. With the code-step replica and the macro in one
+   netlist, the operating points of the AC sweep failed or found the replica's
+   bias in its zero-current state, and the transfers read zero. The sweep now
+   runs in its own ngspice start on the replica alone, with a .nodeset on the
+   replica's bias gate line, and checks that the replica passes signal. The
+   macro's runs are separate starts on one netlist and seed, and each compares
+   the drawn emitter areas of six HBTs with the first run's.
 
 1.15 Bench reader hung on a pipe
    Seen in the trimstep bench. A buffered reader held complete lines that
    select() could not see, so the session waited for output it had already
    read. The session now reads the pipe's descriptor directly.
 
-1.16 Floating nodes fooled the operating point
+1.16 Whole-macro operating point at 85 C
+   Seen in the trim bench, whose runs at the 85 C ends failed to find the
+   active operating point (gmin and source stepping and the transient
+   operating point all gave up) on many mismatch samples, while other forms of
+   the same deck converged. A failed trim run is now started again from the
+   power-down operating point, which always converges, with PD released at
+   once, and its window starts at 40 ns instead of 2 ns.
+
+1.17 ngspice crashed in .tf after a .nodeset
+   Seen in the floating bench, which stopped with a segmentation fault once
+   the stimulus carried a .nodeset on the bias gate line. The floating bench
+   drops that line; in power-down the bias loop has only its off state.
+
+1.18 Floating nodes fooled the operating point
    Seen while writing the floating bench. With rshunt at 1e15 a floating base
    fell under the pivot tolerance and ngspice went over to a transient
    operating point without notice. The bench uses rshunt = 1e10, which moves a
    10 Mohm reading by 0.1 % and reads a base with no path as 1e4 Mohm.
 
-2. Levels at both temperature ends
+2. Stationarity of the analysis window
+--------------------------------------
+
+``make stationarity`` ran the typical whole-macro bench (schematic, mid
+codes, no mismatch) over two consecutive windows of two baseband periods each.
+The first window (2.0 to 18.7 ns) read 55.99 dBc with a wanted tone of
+135.04 mV, and the second (18.7 to 35.3 ns) 56.12 dBc with 134.98 mV, so the
+two agree within 0.13 dB and the operating point at zero baseband
+differential leaves no thermal drift that moves the image.
+
+3. Levels at both temperature ends
 ----------------------------------
 
 The levels below were read from the block benches (benches/blocks/core.sp and
