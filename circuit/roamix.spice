@@ -15,11 +15,10 @@ Xdacp  vcc vss nsig ph4 ph3 ph2 ph1 ph0 pta ptb roamix_trimdac unit_w=4.05u
 Xdacg  vcc vss nsig gn4 gn3 gn2 gn1 gn0 gta gtb roamix_trimdac unit_w=6.3u
 
 * dummy injection loads on the I baseband, matching the two on Q
-* Their emitters sit on the pins, so the pairs stay off (|Vbe| under 0.15 V at
-* full scale) and draw nothing in power-down; floating emitters left the
-* operating point singular.
-Xdumi1 vcc vss bbip bbin bbip bbin vcc vcc roamix_inject
-Xdumi2 vcc vss bbip bbin bbip bbin vcc vcc roamix_inject
+* Their emitter nodes are left open: tied to the pins, the idle pairs sit at
+* zero bias, where the self-heating HBT model stops the operating point.
+Xdumi1 vcc vss bbip bbin dum1_a dum1_b vcc vcc roamix_inject
+Xdumi2 vcc vss bbip bbin dum2_a dum2_b vcc vcc roamix_inject
 
 * shared load and output stage
 Xout   vcc vss nsig sl_p sl_n outp outn roamix_outbuf

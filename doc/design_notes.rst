@@ -76,15 +76,18 @@ its fix. All were seen on the schematic with the runs named.
    unit gates between nsig and VSS and no switch sits in series with the
    outputs.
 
-1.13 Idle dummy pairs left the matrix singular
-   Seen in the trim bench. The dummy injection loads on the I baseband had
-   floating emitter nodes, and the operating point of one gain code failed. A
-   first fix put a 100 kohm bleed on every trim pair's emitter node, which
-   made the pairs conduct from the baseband common mode in power-down: 62 uA
-   at fast_hot in the pdcurrent bench of the first whole sign-off run. The
-   bleeds are gone, and the dummy pairs now have their emitters on the
-   baseband pins, so they stay off (|Vbe| under 0.15 V at full scale). The
-   pdcurrent bench then read 0.24 uA at fast_hot.
+1.13 Idle dummy pairs and the operating point
+   Seen in the trim bench. The dummy injection loads on the I baseband have no
+   DAC, so their emitter nodes float, and one operating point failed on a
+   singular matrix. A 100 kohm bleed on every trim pair's emitter node made the
+   pairs conduct from the baseband common mode in power-down (62 uA at
+   fast_hot in the pdcurrent bench of the first whole sign-off run). Tying the
+   dummy emitters to the pins put the idle HBTs at zero bias, where the
+   self-heating model stopped the whole-macro operating point at 27 C on two
+   of five mismatch samples. The emitter nodes are open again, and the
+   1e10 ohm that ngspice's rshunt option puts on every node (set for all runs)
+   gives them the
+   DC path that the solver needs.
 
 1.14 Trim code sweep in the macro's session did not converge
    Seen in the trim bench. With the code-step replica and the macro in one
