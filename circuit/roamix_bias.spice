@@ -73,7 +73,7 @@ XN5   isig nsr  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.1p ad=3.1p ps=
 XN6   vcc  isig nsr  vss  sg13_hv_nmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6u pd=40.6u
 XR2   nsr  vss  vss  rppd w=0.5u l=40u
 XC2   isig vss  cap_cmim w=8u l=8u
-XR3   nsr  nsig vss  rppd w=1u l=1.5u                                                         ; about 400 ohm with the tail gates is the release delay
+XR3   nsr  nsig vss  rppd w=1u l=4.5u                                                         ; 1.2 kohm with the tail gates is the release delay
 XN7   nsig pd   vss  vss  sg13_hv_nmos w=16u l=0.5u ng=4 as=4.96p ad=4.96p ps=32.6u pd=32.6u
 XN8   nsr  pd   vss  vss  sg13_hv_nmos w=8u l=0.5u ng=2 as=2.48p ad=2.48p ps=16.6u pd=16.6u
 XN9   isig pd   vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u

@@ -85,9 +85,8 @@ its fix. All were seen on the schematic with the runs named.
    dummy emitters to the pins put the idle HBTs at zero bias, where the
    self-heating model stopped the whole-macro operating point at 27 C on two
    of five mismatch samples. The emitter nodes are open again, and the
-   1e10 ohm that ngspice's rshunt option puts on every node (set for all runs)
-   gives them the
-   DC path that the solver needs.
+   1e10 ohm that ngspice's rshunt option puts on every node (set for all
+   runs) gives them the DC path that the solver needs.
 
 1.14 Trim code sweep in the macro's session did not converge
    Seen in the trim bench. With the code-step replica and the macro in one
@@ -116,7 +115,16 @@ its fix. All were seen on the schematic with the runs named.
    the stimulus carried a .nodeset on the bias gate line. The floating bench
    drops that line; in power-down the bias loop has only its off state.
 
-1.18 Floating nodes fooled the operating point
+1.18 Baseband pair at 1.506 V Vce after release
+   Seen in the wakeup bench of the third whole sign-off run, at fast_hot and
+   85 C: a baseband pair of mixer I reached 1.506 V while it began to conduct
+   (15.8 uA), 5.4 ns after release, because nsig rose too soon after nlo. The
+   resistor that delays nsig went from about 400 ohm to 1.2 kohm. The wakeup
+   bench then read 1.477 V at fast_hot and 85 C, with wake times of 33 to
+   34 ns there and 41 to 46 ns at slow_cold. Both rows hold, with little
+   margin on either, and the plan's 25 ns wake-up budget is exceeded.
+
+1.19 Floating nodes fooled the operating point
    Seen while writing the floating bench. With rshunt at 1e15 a floating base
    fell under the pivot tolerance and ngspice went over to a transient
    operating point without notice. The bench uses rshunt = 1e10, which moves a
