@@ -24,12 +24,44 @@ of the Q baseband into each mixer.
 
 ## 1. Results
 
-The table gives each figure of the specification as the named run measured
-it. Every figure here comes from the schematic (transistors with junction
-areas and estimated wire loads); nothing has been drawn or extracted yet, and
-the Verilog-A model does not exist yet.
+The figures below come from `signoff run signoff/roamix.toml`, run by
+`.ci/run` in a fresh clone of commit be1cad2 on 2026-12-19 (8 cores), and are
+copied from the spec table that run left in build/signoff/roamix/spec. Each
+is the worst value over the row's corners, `at` points and mismatch samples.
+Every figure comes from the schematic (transistors with junction areas and
+estimated wire loads). Nothing has been drawn or extracted yet, and the
+Verilog-A model does not exist yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| function_typical | at least 30 dBc | 54.23 dBc | tt | met on the schematic |
+| function_corners | at least 30 dBc | 52.76 dBc | fast_hot | met on the schematic |
+| divide_by_two | at least 1.999, at most 2.001  | 1.9999 | slow_cold fin=10500000000.0 | met on the schematic |
+| quadrature_error | at most 4 deg | 0.074 deg | slow_cold fin=10500000000.0 | met on the schematic |
+| suppression_trimmed | at least 40 dBc | 48.9 dBc | tt sample 4 | met on the schematic |
+| suppression_trimmed_stretch | at least 45 dBc | 48.9 dBc | tt sample 4 | met on the schematic (stretch) |
+| suppression_ends | at least 35 dBc | none | - | not measured |
+| trim_phase_span | at least 5 deg | 6.277 deg | slow_cold | met on the schematic |
+| trim_gain_span | at least 1 dB | 1.0879 dB | slow_cold | met on the schematic |
+| compression | at most 1 dB | 0.724 dB | slow_cold | met on the schematic |
+| wakeup | at most 50 ns | 45.517 ns | slow_cold temp=-20 | met on the schematic |
+| supply_current | at most 36 mA | 26.621 mA | tt | met on the schematic |
+| powerdown_current | at most 5 uA | 0.22843 uA | fast_hot | met on the schematic |
+| hbt_vce | at most 1.5 V | 1.4772 V | fast_hot temp=85 | met on the schematic |
+| floating_base | at most 10 Mohm | 0.10943 Mohm | slow_cold | met on the schematic |
+| bias_startup | at least 0.95, at most 1.05  | 1 | tt | met on the schematic |
+| bias_stability | at least 45 deg | 97.617 deg | slow_cold | met |
+| model_gain | at most 1 dB | none | - | not measured |
+
+suppression_ends gave a figure on 12 of its 15 runs, from 26.98 dBc
+(slow_cold, sample 4) to 55.77 dBc. The other three trim runs, at the fast_hot
+corner, found no operating point at an 85 C end. Both this row and model_gain
+stand in signoff/pending.
+
+At typical the untrimmed suppression at mid codes was 54.23 dBc without
+mismatch and 25.23 to 38.17 dBc over the five mismatch samples, and 48.90 to
+56.89 dBc after trim. The wanted tone was 135 mV peak into 100 ohm (about
+-10.4 dBm) at 0.15 V peak baseband.
 
 ## 2. Pins
 
@@ -82,4 +114,10 @@ that failed is on the pending list, signoff/pending, which CI prints.
 
 ## 5. Run time
 
-RUN_TIME
+One whole-macro run at typical (bench ssb, 18.7 ns of transient at 10.5 GHz
+input) took 52 s of CPU time, measured with `signoff sim signoff/roamix.toml
+ssb --corner tt` on the commit above with nothing else running. The whole of
+`.ci/run` on that commit took 1,655 s (27.6 minutes) on 8 cores and 192
+CPU minutes, most of them in the 15 trim commands (six whole-macro runs each,
+more where a run at 85 C is started again). Each bench's time-out in
+signoff/roamix.toml is twice its longest run in a whole sign-off run.
