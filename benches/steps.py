@@ -6,6 +6,8 @@ cell and the mixer quads held by DC, so the trim steps come from an AC run
 at 120 MHz in the same ngspice session as the macro's transients."""
 import numpy as np
 
+from roamix.spice import read_measures
+
 F_BB = 120e6
 CODES = range(32)
 
@@ -91,9 +93,7 @@ def _transfer(session, name):
         f"let h = v(soutp) - v(soutn)\n"
         f"let hr = real(h)\nlet hi = imag(h)\n"
         f"echo \"{name}_re = $&hr\"\necho \"{name}_im = $&hi\"\ndestroy")
-    text = "\n".join(lines)
-    from roamix.spice import read_measures
-    values = read_measures(text, [f"{name}_re", f"{name}_im"])
+    values = read_measures("\n".join(lines), [f"{name}_re", f"{name}_im"])
     return complex(values[f"{name}_re"], values[f"{name}_im"])
 
 
