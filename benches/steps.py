@@ -3,7 +3,7 @@
 # =============================================================================
 """The replica is the macro's signal path (roamix_path) with its own bias
 cell and the mixer quads held by DC, so the trim steps come from an AC run
-at 120 MHz in the same ngspice session as the macro's transients."""
+at 120 MHz at the corner and seed of the bench that runs it."""
 import numpy as np
 
 from roamix.spice import read_measures

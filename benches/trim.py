@@ -77,10 +77,10 @@ class Trim:
         self.runs += 1
         wave = f"trim_run{self.runs}.txt"
         header = self.context.header_at(vdd, temp)
+        fixed = (BODY.replace("{stimulus}", stimulus()).replace("{marks}", marks())
+                 .replace("{wave}", wave).replace("{ph}", str(ph)).replace("{gn}", str(gn)))
         for attempt, (start, option, pd, t_start) in enumerate(STARTS):
-            body = (BODY.replace("{stimulus}", stimulus()).replace("{marks}", marks())
-                    .replace("{wave}", wave).replace("{ph}", str(ph)).replace("{gn}", str(gn))
-                    .replace("{pd}", pd).replace("{stop}", f"{t_start + 2 / F_BB + 50e-12:.5g}"))
+            body = fixed.replace("{pd}", pd).replace("{stop}", f"{t_start + 2 / F_BB + 50e-12:.5g}")
             deck = self.context.deck(f"trim_run{self.runs}.sp",
                                      f"roamix trim run {self.runs}: {vdd} V, {temp} C, "
                                      f"codes {ph} {gn}, {start}", option + "\n" + body,

@@ -68,7 +68,7 @@ XN3   nlo  pd   vss  vss  sg13_hv_nmos w=8u l=0.5u ng=2 as=2.48p ad=2.48p ps=16.
 XN12  nlr  pd   vss  vss  sg13_hv_nmos w=8u l=0.5u ng=2 as=2.48p ad=2.48p ps=16.6u pd=16.6u
 XN4   ilo  pd   vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u
 
-* signal-path line: released 2 to 3 ns after nlo through the RC, pulled down at once by PD
+* signal-path line: released after nlo through the RC, pulled down at once by PD
 XN5   isig nsr  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.1p ad=3.1p ps=20.6u pd=20.6u
 XN6   vcc  isig nsr  vss  sg13_hv_nmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6u pd=40.6u
 XR2   nsr  vss  vss  rppd w=0.5u l=40u

@@ -29,9 +29,7 @@ XCW1  ap   vss  cparasitic  c=10f
 XCW2  an   vss  cparasitic  c=10f
 XCW3  ta   vss  cparasitic  c=20f
 XCW4  tb   vss  cparasitic  c=20f
-
 .ends roamix_inject
-
 
 * ----------------------------------------------------------------------------
 * Mixer
