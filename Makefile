@@ -8,7 +8,7 @@ BLOCKS   := $(wildcard benches/blocks/*.sp)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all kit blocks ssb ft_table stationarity test unit signoff clean
+.PHONY: all kit blocks ssb ft_table stationarity layout test unit signoff clean
 
 all: kit blocks ssb
 
@@ -30,8 +30,19 @@ blocks: kit
 	done
 
 # typical whole-macro bench
-ssb: kit
+ssb: kit extract
 	signoff sim signoff/roamix.toml ssb --corner tt
+
+# quadrature error of the core over 20 mismatch seeds at typical, 10.5 GHz
+QUADSEEDS := build/quadseeds
+quadseeds: kit extract
+	signoff sim signoff/roamix.toml divide --corner tt --samples 20 --at fin=10.5e9 --out $(QUADSEEDS)
+	@awk -F, '$$1 == "quadrature_error" { print $$2 ": " $$3 " " $$4; n++ } END { if (!n) exit 1 }' $(QUADSEEDS)/spec/values.csv
+
+# LO phase error of tt seed 3, HBT group by group
+attribution: kit
+	signoff sim signoff/roamix.toml divide --schematic --corner tt --samples 3 --at fin=10.5e9 --out build/attribution
+	cd benches && $(PYTHON) attribute.py ../build/attribution/spec/divide/tt_fin_10500000000.0_sample_3 ../build/attribution/groups
 
 # current-density table of npn13G2 (writes doc/ft_table.rst)
 ft_table: kit
@@ -41,12 +52,38 @@ ft_table: kit
 stationarity: kit
 	$(PYTHON) benches/stationarity.py
 
+# drawn LO core (writes build/layout/roamix_core.gds)
+layout:
+	$(PYTHON) layout/roamix_core.py
+
+# picture of the drawn core for the documents
+layout_png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/roamix_core.gds -rd png=doc/roamix_core_layout.png
+
+# extracted core, its MOS fingers merged (build/extracted/roamix_core_reduced.spice)
+extract: layout
+	signoff extract -D core_netlist= signoff/core.toml roamix_core
+	$(PYTHON) layout/reduce.py build/extracted/roamix_core.spice build/extracted/roamix_core_reduced.spice
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED       := startup biasloop pdcurrent divide trimstep ssb
+CROSS_CORNERS := slow_cold_high fast_hot_low slow_active_fast_passive fast_active_slow_passive
+crossed: kit extract
+	@mkdir -p build/crossed
+	@for corner in $(CROSS_CORNERS); do \
+	  echo "corner $$corner"; \
+	  signoff sim benches/crossed.toml $(CROSSED) --corner $$corner --samples 0 \
+	    --out build/crossed/$$corner > build/crossed/$$corner.log 2>&1; \
+	  grep -E '^row' build/crossed/$$corner.log || { tail -5 build/crossed/$$corner.log; exit 1; }; \
+	done
+
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: kit
+signoff: kit extract
+	signoff run signoff/core.toml
 	signoff run signoff/roamix.toml
 
 clean:

@@ -12,19 +12,19 @@ Vpdb  pdb  0 {vdd}
 Vprobe pgb pga dc 0 ac 1
 Iinj   0   pgb dc 0 ac 0
 Xloop  vcc 0 pd pdb pga pgb ilo isig roamix_bias_loop
-Xlines vcc 0 pd ilo isig nlo nsig vcm vlob roamix_bias_lines
+Xlines vcc 0 pd pdb pgb ilo isig nlo nsig vcm vlob roamix_bias_lines
 
 * tail loads on both lines, as in the macro
 Vdl   dl 0 1.0
-Xtl   dl nlo  0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=174 as=3.1p ad=3.1p ps=20.6u pd=20.6u
+Xtl   dl nlo  0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=256 as=3.1p ad=3.1p ps=20.6u pd=20.6u
 Vds   ds 0 0.45
-Xts   ds nsig 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=370 as=3.1p ad=3.1p ps=20.6u pd=20.6u
+Xts   ds nsig 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=390 as=3.1p ad=3.1p ps=20.6u pd=20.6u
 
 .nodeset v(pga)=1.48 v(pgb)=1.48 v(xloop.na)=0.77 v(xloop.nb)=0.77
 
 .control
 op
-let unit_ua = -i(Vdl) / 174 * 1e6
+let unit_ua = -i(Vdl) / 256 * 1e6
 echo "unit current at the operating point: $&unit_ua uA"
 
 * run 1: voltage injection

@@ -3,11 +3,13 @@
 # =============================================================================
 import glob
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from roamix.netlist import npn_devices  # noqa: E402
 from roamix.spice import run_ngspice  # noqa: E402
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -81,3 +83,37 @@ def stimulus():
     """The whole-macro stimulus, read once so that a deck can carry it inline."""
     with open(STIMULUS) as handle:
         return handle.read()
+
+
+def thermal_nodesets(netlist, stimulus_text):
+    """A .nodeset line for each HBT of the macro, its self-heating node at zero rise.
+
+    The devices are listed from the cell netlist, so the names follow an
+    extracted core as well as the schematic.
+    """
+    devices = npn_devices([netlist, TOP], stimulus_text)
+    return "\n".join(f".nodeset v({device.path}.t)=0" for device in devices)
+
+
+def dummy_nodesets(devices):
+    """A .nodeset near VCC-0.5 V on the open emitter of every dummy HBT.
+
+    A dummy (base and collector on vcc) keeps its emitter on a net of its own
+    with no DC path but rshunt. The first Newton step of the PD operating point
+    left those emitters at 0 V, reverse-biased by VCC, and the matrix went
+    singular at tt and 85 C. A start near the diode level avoids that.
+    """
+    users = {}
+    for device in devices:
+        for net in device.nodes[:3]:
+            users[net] = users.get(net, 0) + 1
+    emitters = sorted({device.nodes[2] for device in devices
+                       if device.nodes[0] == device.nodes[1] == "vcc"
+                       and users[device.nodes[2]] == 1})
+    return [f".nodeset v({net})={{vdd-0.5}}" for net in emitters]
+
+
+def start_nodesets(netlist, stimulus_text):
+    """The thermal and dummy-emitter .nodeset lines of a whole-macro deck."""
+    devices = npn_devices([netlist, TOP], stimulus_text)
+    return "\n".join([thermal_nodesets(netlist, stimulus_text), *dummy_nodesets(devices)])

@@ -6,15 +6,15 @@ import math
 import os
 import sys
 
-from common import Context, stimulus
+from common import Context, start_nodesets, stimulus
 
-from roamix.measure import compression_db, dbm_from_peak, secant_search, sideband_suppression
+from roamix.measure import compression_db, dbm_from_peak, secant_search, sideband_fit
 from roamix.spice import read_wrdata
 
 F_LO        = 5.25e9
 F_BB        = 120e6
 T_START     = 2e-9
-T_STOP      = 18.7e-9
+T_STOP      = T_START + 1 / F_BB + 50e-12
 TARGET_DBM  = -10.0
 TOLERANCE   = 0.05
 ABB_SMALL   = 0.01
@@ -30,6 +30,7 @@ class Bench:
     def __init__(self, context):
         self.context = context
         self.macro = stimulus()
+        self.nodesets = start_nodesets(context.netlist, self.macro)
         self.runs = []
 
     def output_dbm(self, abb):
@@ -39,6 +40,7 @@ class Bench:
             f".param fclk=10.5e9 fbb=120e6 abb={abb:.6g} ph=16 gn=16",
             "Vpd pd 0 0",
             self.macro,
+            self.nodesets,
             ".control",
             "save v(outp) v(outn)",
             f"tran 1p {T_STOP:g} 0 2p",
@@ -52,7 +54,8 @@ class Bench:
                                  f"roamix wanted sideband at abb = {abb:.6g} V", body)
         self.context.run(deck, minutes=5)
         wave = read_wrdata(os.path.join(self.context.dir, f"compress_{number}.txt"), ["vout"])
-        _, wanted, _ = sideband_suppression(wave["time"], wave["vout"], F_LO, F_BB, T_START)
+        # one baseband period, fitted with the LO harmonics' tones
+        _, wanted, _ = sideband_fit(wave["time"], wave["vout"], F_LO, F_BB, T_START)
         level = dbm_from_peak(abs(wanted))
         self.runs.append((abb, level))
         print(f"run {number}: abb {abb:.5f} V, output {level:.3f} dBm")

@@ -41,5 +41,5 @@ Rload outp outn 100
 .nodeset v(xdut.xbias.pg)={vdd - 1.02}
 
 * divider state, since an operating point leaves the latches metastable
-.ic v(xdut.xcore.xdiv.a_p)={vdd-0.05} v(xdut.xcore.xdiv.a_n)={vdd-0.33}
-+   v(xdut.xcore.xdiv.b_p)={vdd-0.05} v(xdut.xcore.xdiv.b_n)={vdd-0.33}
+.ic v(xdut.xcore.latch_ip)={vdd-0.05} v(xdut.xcore.latch_in)={vdd-0.33}
++   v(xdut.xcore.latch_qp)={vdd-0.05} v(xdut.xcore.latch_qn)={vdd-0.33}

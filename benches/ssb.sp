@@ -15,12 +15,12 @@ Vpd   pd   0 0
 
 .control
 save v(outp) v(outn) i(Vcc)
-tran 1p 18.7n 0 2p
+tran 1p 10.4n 0 2p
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata ssb_out.txt vout
-meas tran idd avg i(Vcc) from=2n to=18.667n
+meas tran idd avg i(Vcc) from=2n to=10.333n
 let idd_ma = -idd * 1e3
 echo "idd_ma = $&idd_ma"
 .endc

@@ -7,6 +7,7 @@ at 120 MHz at the corner and seed of the bench that runs it."""
 import numpy as np
 
 from roamix.spice import read_measures
+from roamix.trim import gain_table, phase_table
 
 F_BB = 120e6
 CODES = range(32)
@@ -51,7 +52,7 @@ Rsbqn  svbqn sbqn 50
 
 * code pins
 {codes}
-Xspath svcc 0 snsig sloip sloin sloqp sloqn sbip sbin sbqp sbqn
+Xspath svcc 0 snsig snlo sloip sloin sloqp sloqn sbip sbin sbqp sbqn
 +      sph4 sph3 sph2 sph1 sph0 sgn4 sgn3 sgn2 sgn1 sgn0 soutp soutn roamix_path
 Rsload soutp soutn 100
 """
@@ -100,11 +101,10 @@ def _transfer(session, name):
 def sweep(session, vdd):
     """Return (phase_table_rad, gain_table_db, theta_b) from the replica.
 
-    The phase table is atan of the Q-to-I injection ratio of mixer I at each
-    phase code, with mixer Q's quad balanced. The gain table is the Q path
-    gain at each gain code against the mean of codes 15 and 16, whose net
-    injections are -1 and +1 units. theta_b is the phase of the I baseband at
-    the output at 120 MHz, which holds the baseband-to-output delay.
+    Both tables take their zero from codes 15 and 16, whose net injections
+    are -1 and +1 units (see roamix.trim). theta_b is the phase of the I
+    baseband at the output at 120 MHz, which holds the baseband-to-output
+    delay.
     """
     session.command(_set_code("gn", 16, vdd))
     session.command(_set_lo(vdd, "high", "mid"))
@@ -118,7 +118,6 @@ def sweep(session, vdd):
     for code in CODES:
         session.command(_set_code("ph", code, vdd))
         injected.append(_transfer(session, f"hp{code}"))
-    phase_table = np.arctan(np.real(np.array(injected) / main_i))
 
     session.command(_set_code("ph", 16, vdd))
     session.command(_set_lo(vdd, "mid", "high"))
@@ -126,16 +125,14 @@ def sweep(session, vdd):
     for code in CODES:
         session.command(_set_code("gn", code, vdd))
         q_path.append(_transfer(session, f"hg{code}"))
-    q_path = np.array(q_path)
     reference = (q_path[15] + q_path[16]) / 2
     if abs(reference) < MIN_GAIN:
         raise RuntimeError(f"replica Q path passes no signal (gain {abs(reference):.3g})")
-    gain_table = 20 * np.log10(np.abs(q_path / reference))
-    return phase_table, gain_table, float(np.angle(main_i))
+    return phase_table(injected, main_i), gain_table(q_path), float(np.angle(main_i))
 
 
-def spans(phase_table, gain_table):
+def spans(phase_rad, gain_db):
     """Smaller side of each span about zero: (phase_deg, gain_db)."""
-    phase = np.degrees(phase_table)
+    phase = np.degrees(phase_rad)
     return (float(min(abs(phase.min()), abs(phase.max()))),
-            float(min(abs(gain_table.min()), abs(gain_table.max()))))
+            float(min(abs(gain_db.min()), abs(gain_db.max()))))

@@ -1,36 +1,28 @@
 #!/usr/bin/env python3
 # =============================================================================
-# trim.py : production trim at 27 C and 2.5 V, then the supply and temperature ends
+# trim.py : production trim, then the supply and temperature ends
 # =============================================================================
 import math
 import os
 import sys
 
-from common import Context, stimulus
-from roamix.measure import sideband_suppression
+from common import Context, start_nodesets, stimulus
+from roamix.measure import sideband_fit
 from roamix.spice import Session, read_measures, read_wrdata
 from roamix.trim import codes, imbalance
 import steps
 
-F_LO = 5.25e9
-F_BB = 120e6
-TRIM_VDD = 2.5
+F_LO      = 5.25e9
+F_BB      = 120e6
+T_START   = 2e-9
+MAX_STEP  = "2p"        # 3 ps read a 52.6 dBc end 2.6 dB low
+TRIM_VDD  = 2.5
 TRIM_TEMP = 27
-ENDS = [(vdd, temp) for vdd in (2.375, 2.625) for temp in (-20, 85)]
+ENDS      = [(vdd, temp) for vdd in (2.375, 2.625) for temp in (-20, 85)]
 
-# The active operating point of the whole macro at 85 C often fails to
-# converge in one form and converges in another. A failed run is tried with a
-# larger and a smaller gmin, then from the power-down operating point with PD
-# released at once, its window starting after the wake-up and the HBTs'
-# thermal settling (5 ns time constant).
-STARTS = [("operating point", "", "0", 2e-9),
-          ("operating point, gmin 1e-10", ".option gmin=1e-10", "0", 2e-9),
-          ("operating point, gmin 1e-11", ".option gmin=1e-11", "0", 2e-9),
-          ("release from power-down", "", "pwl(0 {vdd} 0.1n {vdd} 0.2n 0)", 40e-9)]
-
-# devices whose drawn emitter area marks the mismatch draw of a start
+# mismatch marks, outside the core because an extracted core is flat
 MARKED = ["xdut.xpath.xmixi.xq1", "xdut.xpath.xmixi.xq2", "xdut.xpath.xmixq.xq1",
-          "xdut.xpath.xmixq.xq2", "xdut.xcore.xdiv.xqadp", "xdut.xcore.xdiv.xqbdp"]
+          "xdut.xpath.xmixq.xq2", "xdut.xpath.xmixi.xinj.xq1", "xdut.xpath.xout.xq1"]
 
 BODY = """
 .param fclk = 10.5e9
@@ -39,12 +31,13 @@ BODY = """
 .param ph   = {ph}
 .param gn   = {gn}
 
-Vpd   pd   0 {pd}
+Vpd   pd   0 0
 {stimulus}
+{nodesets}
 .control
 {marks}
 save v(outp) v(outn)
-tran 1p {stop} 0 2p
+tran 1p {stop} 0 {step}
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
@@ -72,27 +65,27 @@ class Trim:
         self.context = context
         self.runs = 0
         self.first_marks = None
+        self.stimulus = stimulus()
+        # ngspice solves the first iteration with every HBT at its critical
+        # junction voltage (about 18 mA a unit), which sends the self-heating
+        # nodes far above ambient. From 85 C the kit model then returns NaN
+        # and the operating point fails, so those nodes start at zero rise.
+        self.nodesets = start_nodesets(context.netlist, self.stimulus)
 
     def suppression(self, vdd, temp, ph, gn):
         self.runs += 1
         wave = f"trim_run{self.runs}.txt"
         header = self.context.header_at(vdd, temp)
-        fixed = (BODY.replace("{stimulus}", stimulus()).replace("{marks}", marks())
-                 .replace("{wave}", wave).replace("{ph}", str(ph)).replace("{gn}", str(gn)))
-        for attempt, (start, option, pd, t_start) in enumerate(STARTS):
-            body = fixed.replace("{pd}", pd).replace("{stop}", f"{t_start + 2 / F_BB + 50e-12:.5g}")
-            deck = self.context.deck(f"trim_run{self.runs}.sp",
-                                     f"roamix trim run {self.runs}: {vdd} V, {temp} C, "
-                                     f"codes {ph} {gn}, {start}", option + "\n" + body,
-                                     header=header)
-            try:
-                log = self.context.run(deck, minutes=20)
-                break
-            except RuntimeError as failure:
-                print(f"run {self.runs} from the {start} failed: "
-                      f"{str(failure).splitlines()[0]}")
-                if attempt == len(STARTS) - 1:
-                    raise
+        body = (BODY.replace("{stimulus}", self.stimulus).replace("{nodesets}", self.nodesets)
+                .replace("{marks}", marks()).replace("{wave}", wave).replace("{ph}", str(ph))
+                .replace("{gn}", str(gn)).replace("{step}", MAX_STEP)
+                .replace("{stop}", f"{T_START + 1 / F_BB + 50e-12:.5g}"))
+        deck = self.context.deck(f"trim_run{self.runs}.sp",
+                                 f"roamix trim run {self.runs}: {vdd} V, {temp} C, codes {ph} {gn}",
+                                 body, header=header)
+        log = self.context.run(deck, minutes=20)
+        if "non-existent node" in log:
+            raise RuntimeError(f"run {self.runs}: a .nodeset or .ic names a node that does not exist")
         drawn = read_measures(log, [f"mark{number}" for number in range(len(MARKED))])
         if self.first_marks is None:
             self.first_marks = drawn
@@ -100,7 +93,8 @@ class Trim:
             raise RuntimeError(f"run {self.runs} drew another mismatch: {drawn} "
                                f"against {self.first_marks}")
         data = read_wrdata(os.path.join(self.context.dir, wave), ["vout"])
-        return sideband_suppression(data["time"], data["vout"], F_LO, F_BB, t_start)
+        # one baseband period, fitted with the LO harmonics' tones
+        return sideband_fit(data["time"], data["vout"], F_LO, F_BB, T_START)
 
 
 def code_steps(context):
@@ -132,7 +126,7 @@ def main():
     for value, vdd, temp in ends:
         print(f"end {vdd} V {temp} C: {value:.2f} dBc")
     print(f"untrimmed_dbc = {untrimmed:.2f}")
-    print(f"untrimmed_gain_db = {20 * math.log10(1 + g):.4f}")
+    print(f"untrimmed_gain_db = {20 * math.log10(1 + result.g):.4f}")
     print(f"untrimmed_phase_deg = {result.phi_deg:.3f}")
     print(f"phase_code = {result.phase_code}")
     print(f"gain_code = {result.gain_code}")

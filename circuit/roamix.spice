@@ -5,12 +5,12 @@
 * -----------------------------------------------------------------------------
 * Signal path: mixers, trim DACs, dummy loads, output stage
 * -----------------------------------------------------------------------------
-.subckt roamix_path vcc vss nsig loip loin loqp loqn bbip bbin bbqp bbqn
+.subckt roamix_path vcc vss nsig nlo loip loin loqp loqn bbip bbin bbqp bbqn
 + ph4 ph3 ph2 ph1 ph0 gn4 gn3 gn2 gn1 gn0 outp outn
 
 * mixer I takes the phase trim, mixer Q the gain trim, both from the Q baseband
-Xmixi  vcc vss nsig loip loin bbip bbin bbqp bbqn pta ptb sl_p sl_n roamix_mixer
-Xmixq  vcc vss nsig loqp loqn bbqp bbqn bbqp bbqn gta gtb sl_p sl_n roamix_mixer
+Xmixi  vcc vss nsig nlo loip loin bbip bbin bbqp bbqn pta ptb sl_p sl_n roamix_mixer
+Xmixq  vcc vss nsig nlo loqp loqn bbqp bbqn bbqp bbqn gta gtb sl_p sl_n roamix_mixer
 Xdacp  vcc vss nsig ph4 ph3 ph2 ph1 ph0 pta ptb roamix_trimdac unit_w=4.05u
 Xdacg  vcc vss nsig gn4 gn3 gn2 gn1 gn0 gta gtb roamix_trimdac unit_w=6.3u
 
@@ -32,6 +32,15 @@ Xout   vcc vss nsig sl_p sl_n outp outn roamix_outbuf
 
 Xbias  vcc vss pd nlo nsig vcm vlob roamix_bias
 Xcore  vcc vss lop lon vcm vlob nlo loip loin loqp loqn roamix_core
-Xpath  vcc vss nsig loip loin loqp loqn bbip bbin bbqp bbqn
+Xpath  vcc vss nsig nlo loip loin loqp loqn bbip bbin bbqp bbqn
 +      ph4 ph3 ph2 ph1 ph0 gn4 gn3 gn2 gn1 gn0 outp outn roamix_path
+
+* estimated wire loads outside the drawn core: input pads to the core, and
+* the carrier routes from the core to the mixer quads, I and Q mirrored
+XCwlop lop  vss cparasitic c=20f
+XCwlon lon  vss cparasitic c=20f
+XCwoip loip vss cparasitic c=30f
+XCwoin loin vss cparasitic c=30f
+XCwoqp loqp vss cparasitic c=30f
+XCwoqn loqn vss cparasitic c=30f
 .ends roamix

@@ -54,9 +54,9 @@ XP11  isig pgb  vcc  vcc  sg13_hv_pmos w=40u l=0.5u ng=8 as=12.4p ad=12.4p ps=80
 .ends roamix_bias_loop
 
 * -----------------------------------------------------------------------------
-* Bias lines: NMOS mirror references, delayed signal-path line, vcm, vlob
+* Bias lines: NMOS mirror references, released signal-path line, vcm, vlob
 * -----------------------------------------------------------------------------
-.subckt roamix_bias_lines vcc vss pd ilo isig nlo nsig vcm vlob
+.subckt roamix_bias_lines vcc vss pd pdb pg ilo isig nlo nsig vcm vlob
 
 * divider and LO buffer line: four-unit reference, a follower charges the tail gates
 XN1   ilo  nlr  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.1p ad=3.1p ps=20.6u pd=20.6u ; 200 uA reference
@@ -64,27 +64,45 @@ XN2   vcc  ilo  nlr  vss  sg13_hv_nmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6
 XR1   nlr  vss  vss  rppd w=0.5u l=40u                                                        ; 20 kohm keeps the follower on
 XC1   ilo  vss  cap_cmim w=8u l=8u                                                            ; 0.1 pF steadies the follower loop
 XR6   nlr  nlo  vss  rppd w=2u l=2u                                                           ; 300 ohm damps the follower loop against the tail gates
-XN3   nlo  pd   vss  vss  sg13_hv_nmos w=8u l=0.5u ng=2 as=2.48p ad=2.48p ps=16.6u pd=16.6u
-XN12  nlr  pd   vss  vss  sg13_hv_nmos w=8u l=0.5u ng=2 as=2.48p ad=2.48p ps=16.6u pd=16.6u
+XN3   nlo  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6u pd=4.6u      ; weaker than XN7, so the LO line stops after nsig
+XN12  nlr  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6u pd=4.6u
 XN4   ilo  pd   vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u
 
-* signal-path line: released after nlo through the RC, pulled down at once by PD
+* signal-path line: held low until nlo has arrived, then driven by the follower
 XN5   isig nsr  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.1p ad=3.1p ps=20.6u pd=20.6u
 XN6   vcc  isig nsr  vss  sg13_hv_nmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6u pd=40.6u
 XR2   nsr  vss  vss  rppd w=0.5u l=40u
 XC2   isig vss  cap_cmim w=8u l=8u
-XR3   nsr  nsig vss  rppd w=1u l=4.5u                                                         ; 1.2 kohm with the tail gates is the release delay
-XN7   nsig pd   vss  vss  sg13_hv_nmos w=16u l=0.5u ng=4 as=4.96p ad=4.96p ps=32.6u pd=32.6u
+XR3   nsr  nsig vss  rppd w=2u l=0.9u                                                         ; 150 ohm, 1.5 ns with the tail gates
+XN7   nsig pd   vss  vss  sg13_hv_nmos w=40u l=0.5u ng=8 as=12.4p ad=12.4p ps=80.6u pd=80.6u     ; stops the signal path ahead of nlo
 XN8   nsr  pd   vss  vss  sg13_hv_nmos w=8u l=0.5u ng=2 as=2.48p ad=2.48p ps=16.6u pd=16.6u
 XN9   isig pd   vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u
 
-* clock-input CM reference at VCC-0.6 V: PTAT drop over rppd
-XR4   vcc  vcm  vss  rppd w=4u l=31u                                                          ; 2.4 kohm, 0.6 V at 250 uA
+* release sense: nlo against the PTAT gate line
+* XN13 is half a tail unit on nlo and XP14 sources 40 % of that from pg, so
+* lok falls once the LO tails carry about 40 % of what the loop asks for,
+* whatever the corner. Steady state leaves lok near 0.2 V.
+XP14  lok  pg   vcc  vcc  sg13_hv_pmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6u pd=4.6u
+XN13  lok  nlo  vss  vss  sg13_hv_nmos w=5u l=0.5u ng=1 as=1.55p ad=1.55p ps=10.6u pd=10.6u
+XP15  lok  pdb  vcc  vcc  sg13_hv_pmos w=1u l=0.5u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u     ; lok high in power-down
+XP16  run  lok  vcc  vcc  sg13_hv_pmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6u pd=4.6u
+XN16  run  lok  vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u
+XP17  hold run  vcc  vcc  sg13_hv_pmos w=4u l=0.5u ng=1 as=1.24p ad=1.24p ps=8.6u pd=8.6u
+XN17  hold run  vss  vss  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6u pd=4.6u
+XN14  isig hold vss  vss  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6u pd=4.6u    ; takes the 200 uA of isig while held
+XN15  nsig hold vss  vss  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6u pd=4.6u
+
+* clock-input CM reference at VCC-0.25 V: PTAT drop over rppd
+XR4   vcc  vcm  vss  rppd w=4u l=15.06u                                                       ; 1.0 kohm, 0.25 V at 250 uA: clock CM at VCC-1.1 through the followers
 XN10  vcm  nlo  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 m=5 as=3.1p ad=3.1p ps=20.6u pd=20.6u ; five units, 250 uA
 
-* LO buffer bias line at VCC-0.7 V
-XR5   vcc  vlob vss  rppd w=4u l=37u                                                          ; 2.8 kohm, 0.7 V at 250 uA
+* LO buffer bias line, VCC-0.57 V at typical
+* The divider followers drop by 1 V at release and pull vlob down through the
+* LO coupling capacitors, which put the LO buffers at 1.44 V Vce at -20 C.
+* XC3 holds vlob near VCC through that kick.
+XR5   vcc  vlob vss  rppd w=4u l=30u                                                          ; 2.0 kohm
 XN11  vlob nlo  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 m=5 as=3.1p ad=3.1p ps=20.6u pd=20.6u
+XC3   vcc  vlob cap_cmim w=37u l=37u                                                          ; 2 pF, 5 ns with XR5
 .ends roamix_bias_lines
 
 * -----------------------------------------------------------------------------
@@ -97,5 +115,5 @@ XP1   pdb  pd   vcc  vcc  sg13_hv_pmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6
 XN1   pdb  pd   vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u
 
 Xloop  vcc vss pd pdb pg pg ilo isig roamix_bias_loop
-Xlines vcc vss pd ilo isig nlo nsig vcm vlob roamix_bias_lines
+Xlines vcc vss pd pdb pg ilo isig nlo nsig vcm vlob roamix_bias_lines
 .ends roamix_bias

@@ -1,7 +1,10 @@
 * ============================================================================
-* roamix_core.spice
-* Quadrature LO core: divider and two LO buffers
+* roamix_core.spice : quadrature LO core, the drawn cell
 * ============================================================================
+
+* The core carries no estimated wire loads: its wiring comes from the
+* extracted layout, and the carrier routes to the mixers are loaded at the
+* top level.
 
 .include roamix_divider.spice
 .include roamix_lobuf.spice
@@ -12,7 +15,10 @@
 * Divider
 * ----------------------------------------------------------------------------
 
-Xdiv    vcc vss lop lon vcm nlo ip in qp qn     roamix_divider
+* the latch outputs are named here so that a bench can set the divider
+* state by one name on the schematic and on the extracted core
+Xdiv    vcc vss lop lon vcm nlo ip in qp qn latch_ip latch_in latch_qp latch_qn
++       roamix_divider
 
 * ----------------------------------------------------------------------------
 * LO buffers
@@ -20,25 +26,5 @@ Xdiv    vcc vss lop lon vcm nlo ip in qp qn     roamix_divider
 
 Xbufi   vcc vss ip in vlob nlo loip loin        roamix_lobuf
 Xbufq   vcc vss qp qn vlob nlo loqp loqn        roamix_lobuf
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* input pads to the coupling capacitors
-XCwlop  lop     vss     cparasitic c=20f
-XCwlon  lon     vss     cparasitic c=20f
-
-* divider to LO buffers, I and Q routes mirrored
-XCwip   ip      vss     cparasitic c=20f
-XCwin   in      vss     cparasitic c=20f
-XCwqp   qp      vss     cparasitic c=20f
-XCwqn   qn      vss     cparasitic c=20f
-
-* carriers to the mixer quads, 30 fF each until extracted
-XCwoip  loip    vss     cparasitic c=30f
-XCwoin  loin    vss     cparasitic c=30f
-XCwoqp  loqp    vss     cparasitic c=30f
-XCwoqn  loqn    vss     cparasitic c=30f
 
 .ends roamix_core

@@ -34,7 +34,7 @@ XCW4  tb   vss  cparasitic  c=20f
 * ----------------------------------------------------------------------------
 * Mixer
 * ----------------------------------------------------------------------------
-.subckt roamix_mixer vcc vss nsig lop lon bbp bbn tp tn ta tb outp outn
+.subckt roamix_mixer vcc vss nsig nlo lop lon bbp bbn tp tn ta tb outp outn
 
 * baseband pair
 XQ1   qep  bbp  bep  vss  npn13G2  Nx=2      $ ft table, 0.75 mA per Nx, Nx=2 for matching
@@ -51,6 +51,13 @@ XQ3   outp lop  qep  vss  npn13G2  Nx=1      $ ft table, 1.8 mA per Nx when on
 XQ4   outn lon  qep  vss  npn13G2  Nx=1      $ ft table, 1.8 mA per Nx when on
 XQ5   outn lop  qen  vss  npn13G2  Nx=1      $ ft table, 1.8 mA per Nx when on
 XQ6   outp lon  qen  vss  npn13G2  Nx=1      $ ft table, 1.8 mA per Nx when on
+
+* quad emitter bleeds, on nlo so that they flow before the baseband tails
+* At release the weak side of a fully driven baseband pair turned on while
+* its quad emitter still idled at the LO high level less 0.25 V (1.57 V Vce at
+* fast_hot, 85 C). 12 uA holds each quad emitter at its conducting level.
+XMB1  qep  nlo  vss  vss  sg13_hv_nmos  w=2.5u l=0.5u ng=1 as=0.78p ad=0.78p ps=5.6u pd=5.6u   $ quarter of a 50 uA unit
+XMB2  qen  nlo  vss  vss  sg13_hv_nmos  w=2.5u l=0.5u ng=1 as=0.78p ad=0.78p ps=5.6u pd=5.6u   $ quarter of a 50 uA unit
 
 * trim injection into the quad emitters
 XINJ  vcc  vss  tp   tn   ta   tb   qep  qen  roamix_inject

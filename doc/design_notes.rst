@@ -105,10 +105,22 @@ its fix. All were seen on the schematic with the runs named.
 1.16 Whole-macro operating point at 85 C
    Seen in the trim bench, whose runs at the 85 C ends failed to find the
    active operating point (gmin and source stepping and the transient
-   operating point all gave up) on many mismatch samples, while other forms of
-   the same deck converged. A failed trim run is now started again from the
-   power-down operating point, which always converges, with PD released at
-   once, and its window starts at 40 ns instead of 2 ns.
+   operating point all gave up): 16 of 75 operating points over three
+   corners, five samples and the five trim conditions, 8 of 10 at fast_hot
+   85 C. The first fix started a failed run again from power-down. The cause
+   was found later. ngspice solves the first iteration with every npn13G2 at
+   its critical junction voltage, about 18 mA a unit, and the self-heating
+   node then moves by up to 100 K an iteration. From an 85 C ambient the
+   model's temperature reaches NaN. ngspice replaces only the first NaN (the
+   "temperature limiting function received NaN" line of every log) and
+   passes later ones on, and every continuation method then fails. A single
+   diode-connected unit at 50 uA shows it at 70 C and above, and the failing
+   device was always the PTAT core diode of the bias cell. The trim bench now
+   sets a .nodeset of zero rise on the thermal node of every HBT, listed from
+   the simulated netlist, so it follows the extracted core. All 75 operating
+   points then converged, and 20 of 20 more at fast_hot 85 C, and the
+   restart ladder was removed. The NaN line still appears in most logs,
+   during gmin stepping, without stopping the run.
 
 1.17 ngspice crashed in .tf after a .nodeset
    Seen in the floating bench, which stopped with a segmentation fault once
@@ -129,6 +141,177 @@ its fix. All were seen on the schematic with the runs named.
    fell under the pivot tolerance and ngspice went over to a transient
    operating point without notice. The bench uses rshunt = 1e10, which moves a
    10 Mohm reading by 0.1 % and reads a base with no path as 1e4 Mohm.
+
+1.20 Quadrature read from rising crossings only
+   Seen in the divide bench while rebuilding the clock path. The figure was
+   the mean lag of Q's rising zero crossings behind I's, which also moves
+   with the duty cycle of either carrier. A quad switches on the fundamental
+   of its carrier, and the image follows the phase between the two
+   fundamentals, which a duty-cycle error does not move. The bench now
+   reads the phase of each carrier's fundamental over whole periods and
+   prints the rising-edge lag beside it (rise_lag_deg). On the first cut over
+   20 seeds at typical and 10.5 GHz (core with bias and quad loads,
+   schematic) the two readings were 4.00 and 4.59 deg rms, largest 8.62 and
+   8.94 deg.
+
+1.21 The clock buffer turned its own mismatch into duty-cycle error
+   Seen in the divide bench with unit instances (clock buffer, followers and
+   clock pairs at four units a side, latch tails 2 mA): 20 seeds at typical
+   read 1.76 deg rms, and the attribution of the worst seeds gave the clock
+   buffer 1.2 to 2.0 deg and the followers 0.4 to 1.4 deg. An overdriven
+   limiting pair moves its edges with the area mismatch of its devices, and
+   latch A and latch B switch on opposite clock edges, so every such shift
+   is LO phase. The buffer was removed. The clock followers take the clock
+   from the 100 ohm termination, whose 0.45 V differential peak crosses at
+   about 30 V/ns, and vcm moved from VCC-0.5 to VCC-0.25 V, which puts the
+   clock CM at VCC-1.1 V. 20 seeds then read 1.20 deg rms.
+
+1.22 Output followers slew-limited at 0.3 mA
+   Seen in a sensitivity run on the nominal core (typical): 3 % more sink
+   current in one output follower moved the LO phase by 0.21 deg, as much as
+   2.5 % on a whole latch tail. At 0.3 mA the falling edge into the LO buffer
+   coupling was limited by the sink. The followers now run 0.6 mA, which took
+   20 seeds from 1.20 to 1.01 deg rms. 1 mA gave 0.95 deg for 1.6 mA more and
+   was not kept. Raising the clock followers from 1.6 to 3.2 mA a side made
+   the spread larger (1.31 against 1.17 deg rms on the same draws), and
+   0.8 mA left it unchanged, so they stay at 1.6 mA.
+
+1.23 Printed untrimmed phase carried the replica's leak
+   Seen in the trim bench on tt seed 3 of the first cut: it printed
+   +0.36 deg for a sample with 6.29 deg of LO phase error. The code-step
+   replica's own quad mismatch leaks Q baseband to its output, so codes 15
+   and 16 read +0.0955 and +0.1031 of the I path instead of about +-0.0075,
+   and the phase table took its zero at zero injection. The code choice
+   cancelled the offset, the printed figure did not. The phase table now
+   takes its zero from the mean of codes 15 and 16, as the gain table does,
+   and a unit test holds an offset table. The same sample then printed
+   +5.87 deg. Its attribution run (core HBT draws alone) gave +5.83 deg, the
+   HBTs outside the core +0.49 deg and the MOS and resistors +0.39 deg.
+
+1.24 One-period window and the third LO harmonic
+   A window of one baseband period halves every trim run, but there the tone
+   at 3 fLO + fbb (about -11.5 dBc) is not orthogonal to the image and a
+   plain transform moves a -50 dBc image by more than 2 dB (unit test). The
+   trim bench now fits DC and every tone at fLO, 3 fLO and 7 fLO plus k fbb
+   (k from -4 to 4) jointly by least squares over one period. On tt sample 1
+   at 2.375 V and -20 C (codes 10 and 18) the fit read 52.83 dBc against
+   52.61 dBc for the two-period transform, and at 2.375 V and 85 C both read
+   34.64 dBc. One trim command fell from 688 to 333 s of CPU at typical.
+
+1.25 The 2 ps time step is not converged near 50 dBc
+   Seen in the same condition: the image read 54.75 dBc at a 1 ps maximum
+   step, 52.61 dBc at 2 ps, 49.98 dBc at 3 ps and 47.67 dBc at 4 ps. A coarser
+   step reads the suppression low, so it fails the 0.5 dB test and the step
+   stays at 2 ps. At 2 ps the trim figures read about 2 dB pessimistic near
+   50 dBc, which matters for the 45 dBc stretch row only.
+
+1.26 Systematic phase error on the first extraction
+   The first extracted core gave 1.96 deg with no mismatch at typical
+   against 0.01 deg on the schematic. The latch outputs that cross between
+   the latches ran as adjacent tracks, so a_p coupled 16.9 fF to b_n, and the
+   clock lines had unequal neighbours. VCC shield tracks between those pairs
+   brought it to 0.96 deg, base stubs of equal length for both latches to
+   0.71 deg, and a shield under one clock buffer output (before the buffer was
+   removed) to 0.02 deg. The final core reads 0.04 deg extracted with no
+   mismatch.
+
+1.27 Bent resistors read long in LVS
+   Magic measured the bent 100 kohm rppd at 198.07 um against 194 um,
+   because it measures along the centre line and counts 2 w + ps a bend. The
+   layout script now draws each segment (l - b (2 w + ps)) / (b + 1) long.
+
+1.28 Via pads and grid in DRC
+   0.29 um via pads broke the 0.144 um2 minimum metal area (M2.d to M4.d),
+   and bent resistor segments fell off the 5 nm grid. The pads are 0.39 um
+   and every length and placement is snapped.
+
+1.29 Termination shorted to the old buffer tap
+   A via stack of the termination joined termp to cbp through its Metal4
+   pad. LVS found it and the column was moved.
+
+1.30 Extracted core eight times slower
+   Seen in the first runs on the extracted core: one 6 ns divide run took 80
+   to 110 s of CPU against 11 s on the schematic. Magic writes every finger
+   of a MOS array as its own device, 512 PSP instances where the schematic
+   has ten arrays. layout/reduce.py writes the fingers that share gate, bulk,
+   size and both channel nets back as one device with m, with their junction
+   areas and perimeters kept on their own nets, and both configurations
+   simulate that netlist (signoff's LVS and capacitance check accept it).
+   The kit scales MOS mismatch with m, so the merged device draws that of the
+   whole array. The run is back to 10.5 s.
+
+1.31 Latch state on the extracted core
+   Seen in the ssb bench on the extracted core, where the .ic names of the
+   latch outputs inside the divider no longer existed. An .ic whose node is
+   missing and whose value is an expression is a syntax error in ngspice 45,
+   and signoff voids a run on the warning a plain number gives. A one-sided
+   .ic (a_n and b_n only) stopped the whole-macro operating point, while all
+   four outputs at their levels converged. The latch outputs are now ports
+   of roamix_divider, named latch_ip, latch_in, latch_qp and latch_qn in
+   roamix_core, and the extraction keeps those names, so one .ic line serves
+   the schematic and the extracted core.
+
+1.32 Division ratio read low in an early window
+   Seen in the divide bench at slow_cold: 1.9993 to 1.9996 against the
+   1.999 limit. The carrier period settles after the start from .ic (171 ps
+   first, 190.3 ps at 3 ns, 190.47 ps after 4.5 ns at 10.5 GHz), and the
+   window started at 3 ns. It now starts at 4 ns.
+
+1.33 Latch data-pair Vbc 0.42 V at fast_hot
+   Seen in a level run of the divide bench (schematic, no mismatch) after
+   the clock buffer was removed. The 0.45 V clock at the clock pairs makes
+   their common emitter dip at every crossing, the 25 ohm in front of the
+   tail let its drain capacitance pull a current spike through the latch
+   loads, and the latch outputs rippled by up to 0.2 V. The data pairs then
+   reached 0.42 V base to collector at fast_hot (0.37 V at typical). The
+   tail resistor is now 75 ohm and the loads 115 ohm (0.23 V swing at
+   27 C): 0.32 V at fast_hot and 0.22 V at slow_cold, with the tail node at
+   0.38 V at slow_cold. 20 seeds at typical read 1.08 deg rms instead of
+   1.17 deg.
+
+1.34 LO buffers at 1.44 V Vce after release at -20 C
+   Seen in the wakeup bench at slow_cold and fast_hot, -20 C, in the first
+   cut. At release the divider followers fall by about 1 V and, through the
+   coupling capacitors, pulled vlob (a 2.8 kohm source) and the LO buffer
+   bases 0.2 V below their level while the tails came on. vlob now has
+   2 pF to VCC and a 2.0 kohm source, and the LO buffers stay under 1.18 V.
+
+1.35 Baseband pair at 1.57 V when it turns on at fast_hot and 85 C
+   Seen in the wakeup bench once the signal-path line was released fast.
+   The weak side of a fully driven baseband pair reached 10 uA while its
+   collector, the quad emitter, still sat at its zero-current level (LO high
+   less 0.25 V). A slow release still gave 1.49 V, so the cause was the
+   level and not the timing. A 12 uA bleed on nlo at each quad emitter holds
+   it at its conducting level before the baseband tails start, and the
+   baseband pairs are at 1.20 V in the block bench.
+
+1.36 Release comparator settled at balance
+   Seen in the bias block bench at slow_cold. With a 0.8 current ratio the
+   sense node sat at 1.0 V, and the half-on hold switch took 35 % of the
+   signal-path current. The comparator now compares half a unit on nlo with
+   40 % of a unit from the PMOS gate line and drives the hold switches
+   through two inverters.
+
+1.37 nsig overshoot and entry order
+   Seen in the bias block bench at typical. Driven through 87 ohm the
+   signal-path line overshot by 13.6 %, now 3 to 4 % with 150 ohm. At entry
+   nlo stopped 30 ps before nsig. The PD pull-down on nsig is now 40 um and
+   those on nlo and its reference 2 um, so the signal path stops 0.3 to
+   0.6 ns first.
+
+1.38 Open-emitter dummies and the operating point
+   Seen in the wakeup bench at typical and 85 C, where the power-down
+   operating point went singular at the open emitters of the dummy HBTs.
+   Those emitters have no DC path but rshunt, and the first Newton step
+   leaves them at 0 V, reverse-biased by VCC. Whether it converged changed
+   with unrelated edits. Every command bench that runs the whole macro now
+   sets a .nodeset at VCC-0.5 V on each dummy emitter, found in the
+   simulated netlist (benches/common.py).
+
+1.39 Baseband pair forward-biased at slow_cold
+   The first cut had 0.44 V base to collector at nominal drive and 0.55 V
+   at full scale at slow_cold. The LO buffer CM drop went from 219 to 121 ohm with vlob at VCC-0.57 V, which
+   gave 0.300 V at slow_cold and -20 C at full scale.
 
 2. Stationarity of the analysis window
 --------------------------------------

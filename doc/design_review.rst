@@ -7,8 +7,9 @@ roamix design review
 The plan was reviewed before design work by working concrete cases through it
 at the worst corner. The table below lists every finding with its failing
 case, its severity, the fix now in the design and the bench that covers it.
-Rows 11 onwards came from a second reading of the plan after the first
-circuits existed.
+Rows 11 to 17 came from reading the first cut after it landed, rows 18 to
+23 from a review of the changed plan, and row 24 from a case raised against
+the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +67,8 @@ circuits existed.
      - moderate
      - The drawn core gets its layout key in the macro configuration, so the
        divide rows and every whole-macro row run on the extracted core.
-     - not built yet (core_layout in signoff/pending)
+     - divide_by_two, quadrature_error and every whole-macro row of the
+       macro configuration, on the extracted core
    * - 7
      - An operating point taken at the peak of I leaves a 2 to 4 K thermal
        imbalance that decays inside the window and reads as a -55 to
@@ -87,18 +89,135 @@ circuits existed.
        power-down; cut off by a switch it recharges the input coupling
        through 6 kohm in 12 ns.
      - moderate
-     - The vcm sink turns off in power-down and the node rises to VCC; vcm
-       is a 2.4 kohm source and the input coupling is 0.6 pF through 100
-       ohm, about 3 ns.
+     - The vcm sink turns off in power-down and the node rises to VCC. vcm
+       is a 1.0 kohm source and the input coupling is 0.6 pF through 100
+       ohm, about 1.3 ns.
      - powerdown_current at fast_hot, wakeup at every corner and both
        temperature ends
    * - 10
      - Latch data-pair Vbc equals the latch swing, 0.36 V at 85 C, over the
        +0.3 V rule.
      - moderate
-     - Latch loads of 255 ohm, swing 0.30 V at fast_hot.
+     - Latch loads of 115 ohm on 2 mA tails, a 0.23 V swing at 27 C, with
+       75 ohm between each tail and its clock pair against the ripple of the
+       clock edges: 0.32 V at fast_hot.
      - hbt_vce at 85 C, and the level table in the design notes
    * - 11
+     - On tt seed 3 the divider alone gave +6.3 deg of untrimmed LO phase
+       error at 27 C and +8.8 deg at 2.375 V and 85 C, almost all from the
+       clock buffer, clock followers and latch clock pairs, and its drift
+       after a trim at 27 C left suppression_ends at 26.98 dBc.
+     - serious
+     - Every HBT of the core is a unit instance. The clock buffer is gone
+       and the clock followers take the clock from the termination. The
+       clock followers and clock pairs have four units a side, the data and
+       hold pairs two, the output followers run 0.6 mA.
+     - quadrature_error on five samples at every corner in both
+       configurations (extracted), suppression_ends, make quadseeds, make
+       attribution (tables in the design notes)
+   * - 12
+     - slow_cold samples 3 and 4 chose phase code 0 and reached only 39.9
+       and 38.1 dBc at 27 C, because their untrimmed error passed the phase
+       span, while the quadrature row without mismatch read 0.07 deg.
+     - serious
+     - The fix of row 11, and the quadrature rows run on five mismatch
+       samples.
+     - quadrature_error with samples, and the trim bench, which prints when
+       a code reaches the end of its range
+   * - 13
+     - The first operating point of 8 whole-macro runs at 85 C failed after
+       gmin and source stepping, so three fast_hot trim commands gave no
+       figure, and every log carried a NaN from the HBT self-heating model.
+     - serious
+     - ngspice's first iteration puts every HBT at its critical junction
+       voltage, and from 85 C the self-heating node runs to NaN. The trim
+       bench sets every HBT thermal node to zero rise by .nodeset, and the
+       restart ladder is gone.
+     - every trim command giving its figure from its first start (bench
+       trim, five samples, every corner)
+   * - 14
+     - About 190 CPU minutes of CI on the schematic is about 100 minutes on
+       2 cores, against 120, before the core is extracted.
+     - serious
+     - A budget of 150 CPU minutes for all of CI, aiming at 120: one-period
+       trim window with a joint tone fit, no restarts, a 6 ns divide bench on
+       the core, the extracted MOS fingers merged.
+     - the CPU time of the final CI in the README
+   * - 15
+     - The code-step replica's quad mismatch leaks Q baseband, so the phase
+       table sat 5.7 deg off on tt seed 3 and the printed untrimmed phase
+       (0.25 deg) did not show the 6 deg error.
+     - moderate
+     - The phase table takes its zero from codes 15 and 16, as the gain
+       table does.
+     - unit test with an offset table, and the printed phase against the
+       attribution run in the design notes
+   * - 16
+     - hbt_vce read 1.477 V (a baseband pair at fast_hot and 85 C) and
+       1.44 V at -20 C (the LO buffers), and wake-up 45.5 ns at slow_cold,
+       with layout parasitics still to come.
+     - moderate
+     - WAKE16
+     - hbt_vce and wakeup on the extracted core
+   * - 17
+     - With the LO buffer outputs 50 mV under plan, the baseband pairs sat
+       0.44 V base to collector forward at nominal drive and 0.55 V at full
+       scale at slow_cold.
+     - moderate
+     - WAKE17
+     - the level table at both temperature ends, compression at slow_cold
+   * - 18
+     - The plan let the signal-path line rise 2 to 3 ns after the LO lines.
+       The first cut did that and put 1.506 V on a baseband pair at fast_hot
+       and 85 C.
+     - serious
+     - WAKE18
+     - hbt_vce through release at both temperature ends on every corner,
+       extracted core
+   * - 19
+     - About 20 end dummies with every terminal on VSS drop out of LVS but
+       stay in the extracted netlist as self-heating devices at zero bias,
+       which stopped the whole-macro operating point on 2 of 5 samples.
+     - serious
+     - Every dummy HBT has base and collector on VCC and the emitter open,
+       in the layout and the schematic.
+     - the divide rows (five samples at -20 and 85 C) and every whole-macro
+       row on the extracted core, the trim ends among them
+   * - 20
+     - A duty-cycle loop on clkp and clkn cannot see the clock pairs' own
+       offsets, and a sensor of single units adds 1.1 deg sigma.
+     - moderate
+     - No loop was built. Averaging met the quadrature row on its own
+       (at most 1.7 deg extracted over five samples, three corners and two
+       input frequencies).
+     - quadrature_error on five samples
+   * - 21
+     - Over one baseband period the tone at 3 fLO + fbb (about -11.5 dBc)
+       leaks -48.8 dB into the image term.
+     - moderate
+     - The one-period window fits DC and every tone at fLO, 3 fLO and 7 fLO
+       plus k fbb jointly; it read within 0.22 dB of the two-period
+       transform at 52.6 dBc.
+     - unit test with a synthetic third harmonic, and the agreement run in
+       the design notes
+   * - 22
+     - The window, restart and wake-up levers save about 74 of 192 CPU
+       minutes, and the five-sample quadrature rows in two configurations
+       with fault 3 add about 34.
+     - moderate
+     - The 6 ns divide bench on the core with its quad loads, run by both
+       configurations, and the levers of row 14.
+     - the CPU time of the final CI in the README
+   * - 23
+     - The extracted core is flat, so the trim bench's marks and the .ic
+       lines of the divider state would name devices and nets that no
+       longer exist.
+     - moderate
+     - The trim marks sit on devices outside the core. The latch outputs are
+       ports of the divider, named in roamix_core, and keep those names in
+       the extraction, so one .ic line serves both netlists.
+     - every whole-macro row giving its figure on the extracted core
+   * - 24
      - The baseband and trim-pair bases hang on the DC-coupled pins with no
        on-chip path to a rail. With the baseband DAC high-impedance in
        power-down they float, while a floating bench with the source

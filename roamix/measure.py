@@ -7,6 +7,7 @@ import numpy as np
 
 SETTLE_FINAL_FRACTION = 0.1
 WINDOW_SLACK          = 1e-9
+FIT_RCOND             = 0.01
 
 
 # -----------------------------------------------------------------------------
@@ -23,26 +24,10 @@ def phasor(t, x, freq, t0, duration):
     removed before the transform. The window should hold a whole number of
     periods of every other tone that must not leak in.
     """
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
-        raise ValueError("t and x must be 1-D arrays of equal length, at least 2 samples")
     if freq <= 0 or duration <= 0:
         raise ValueError(f"freq ({freq}) and duration ({duration}) must be positive")
-    t1 = t0 + duration
-    slack = WINDOW_SLACK * duration
-    if t0 < t[0] - slack or t1 > t[-1] + slack:
-        raise ValueError(f"window {t0:.6e} to {t1:.6e} s lies outside the data "
-                         f"({t[0]:.6e} to {t[-1]:.6e} s)")
-    t0, t1 = max(t0, t[0]), min(t1, t[-1])
-
-    # window with interpolated edges
-    first, last = np.searchsorted(t, [t0, t1], side="right")
-    inside = slice(first, last)
-    if last > first and t[last - 1] == t1:
-        inside = slice(first, last - 1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, x)], x[inside], [np.interp(t1, t, x)]))
+    times, values = _window(t, x, t0, duration)
+    t0, t1 = times[0], times[-1]
 
     steps = np.diff(times)
     if steps.max() > 0.5 / freq:
@@ -77,6 +62,94 @@ def sideband_suppression(t, x, f_lo, f_bb, t0, periods=2):
     with np.errstate(divide="ignore"):
         suppression = 20 * np.log10(abs(wanted) / abs(image))
     return float(suppression), wanted, image
+
+
+def tone_fit(t, x, freqs, t0, duration):
+    """Return (dc, phasors) of a joint least-squares fit of DC and every tone in freqs.
+
+    Each phasor follows phasor(): A cos(2 pi f t + p) gives A exp(j p) with t
+    the absolute time. A real tone carries its negative-frequency image, so
+    fitting a cosine and a sine at each frequency separates the tones even
+    where the window holds no whole number of their periods. Samples are
+    weighted by the trapezoid rule on the simulator's own time points, with
+    the window edges placed by linear interpolation. Every tone of the
+    signal that is not in freqs still leaks in.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size == 0 or not np.all(np.isfinite(freqs) & (freqs > 0)):
+        raise ValueError("freqs must be a non-empty list of positive frequencies")
+    if np.unique(freqs).size != freqs.size:
+        raise ValueError("freqs holds a frequency twice")
+    times, values = _window(t, x, t0, duration)
+    steps = np.diff(times)
+    if steps.max() > 0.5 / freqs.max():
+        raise ValueError(f"time step {steps.max():.3e} s is over half a period of "
+                         f"{freqs.max():.6e} Hz in the window")
+
+    weights = np.zeros(times.size)
+    weights[:-1] += steps / 2
+    weights[1:] += steps / 2
+    angle = 2 * np.pi * np.outer(times - times[0], freqs)
+    basis = np.hstack([np.ones((times.size, 1)), np.cos(angle), np.sin(angle)])
+    root = np.sqrt(weights)[:, None]
+    # a singular value under 1 % of the largest: two tones too close for the window
+    solution, _, rank, _ = np.linalg.lstsq(root * basis, root[:, 0] * values, rcond=FIT_RCOND)
+    if rank < basis.shape[1]:
+        raise ValueError(f"the tones cannot be told apart in {duration:.4e} s "
+                         f"(rank {rank} of {basis.shape[1]})")
+
+    cosine, sine = solution[1:freqs.size + 1], solution[freqs.size + 1:]
+    phasors = (cosine - 1j * sine) * np.exp(-2j * np.pi * freqs * times[0])
+    return float(solution[0]), phasors
+
+
+def sideband_fit(t, x, f_lo, f_bb, t0, periods=1, harmonics=(1, 3, 7), offsets=range(-4, 5)):
+    """Return (suppression_dbc, W, S) as sideband_suppression() does, from tone_fit().
+
+    The fit holds DC and every tone at n f_lo + k f_bb for n in harmonics
+    and k in offsets. Over one baseband period the tones at 3 f_lo lie a
+    half-integer number of cycles from the image, so a plain transform
+    would leak the third LO harmonic into it.
+    """
+    offsets = list(offsets)
+    if 1 not in harmonics or not {-1, 1} <= set(offsets):
+        raise ValueError("the fit must hold the wanted tone and the image")
+    tones = [(n, k) for n in harmonics for k in offsets]
+    _, phasors = tone_fit(t, x, [n * f_lo + k * f_bb for n, k in tones], t0, periods / f_bb)
+    wanted = phasors[tones.index((1, -1))]
+    image = phasors[tones.index((1, 1))]
+    if wanted == 0:
+        raise ValueError("no wanted sideband at f_lo - f_bb")
+    with np.errstate(divide="ignore"):
+        suppression = 20 * np.log10(abs(wanted) / abs(image))
+    return float(suppression), complex(wanted), complex(image)
+
+
+def _window(t, x, t0, duration):
+    """Samples from t0 to t0 + duration with both edges interpolated."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
+        raise ValueError("t and x must be 1-D arrays of equal length, at least 2 samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise ValueError("t or x holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t must increase")
+    if duration <= 0:
+        raise ValueError(f"duration ({duration}) must be positive")
+    t1 = t0 + duration
+    slack = WINDOW_SLACK * duration
+    if t0 < t[0] - slack or t1 > t[-1] + slack:
+        raise ValueError(f"window {t0:.6e} to {t1:.6e} s lies outside the data "
+                         f"({t[0]:.6e} to {t[-1]:.6e} s)")
+    t0, t1 = max(t0, t[0]), min(t1, t[-1])
+    first, last = np.searchsorted(t, [t0, t1], side="right")
+    inside = slice(first, last)
+    if last > first and t[last - 1] == t1:
+        inside = slice(first, last - 1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, x)], x[inside], [np.interp(t1, t, x)]))
+    return times, values
 
 
 # -----------------------------------------------------------------------------
@@ -217,24 +290,43 @@ def rising_crossings(t, x, t_start):
 
 
 def quadrature(t, i, q, t_start):
-    """Return (frequency, q_lag_deg) of two carriers from their rising zero crossings.
+    """Return (frequency, q_lag_deg) of two carriers.
 
-    The frequency is the inverse of the mean period of i after t_start.
-    q_lag_deg is how far q's rising crossings follow i's, as a share of the
-    period in degrees (0 to 360), averaged over every i crossing that has a
-    q crossing after it.
+    The frequency is the inverse of the mean period between the rising zero
+    crossings of i after t_start. q_lag_deg is how far the fundamental of q
+    follows that of i (0 to 360 degrees), from the phasors of both over the
+    whole periods that follow the first crossing. A mixer quad sees the
+    phase of the fundamental, and a duty-cycle error of one carrier moves
+    its rising crossings without moving that phase.
     """
+    ti, _, period = _carrier_crossings(t, i, q, t_start)
+    span = (ti.size - 1) * period
+    lead_i = phasor(t, i, 1 / period, ti[0], span)
+    lead_q = phasor(t, q, 1 / period, ti[0], span)
+    if lead_i == 0 or lead_q == 0:
+        raise ValueError("a carrier has no fundamental")
+    return 1 / period, float(np.degrees(np.angle(lead_i / lead_q)) % 360)
+
+
+def _carrier_crossings(t, i, q, t_start):
+    """Rising crossings of both carriers after t_start, and the mean period of i."""
     ti = rising_crossings(t, i, t_start)
     tq = rising_crossings(t, q, t_start)
     if ti.size < 3 or tq.size < 2:
         raise ValueError(f"too few carrier crossings after {t_start:g} s "
                          f"({ti.size} on i, {tq.size} on q)")
-    period = float(np.mean(np.diff(ti)))
-    lags = []
-    for crossing in ti:
-        later = tq[tq >= crossing]
-        if later.size:
-            lags.append(((later[0] - crossing) % period) / period * 360)
+    return ti, tq, float(np.mean(np.diff(ti)))
+
+
+def rising_lag(t, i, q, t_start):
+    """How far q's rising crossings follow i's, in degrees of the mean period.
+
+    This edge reading counts duty-cycle error as phase, so it is printed
+    beside the quadrature figure, not in its place.
+    """
+    ti, tq, period = _carrier_crossings(t, i, q, t_start)
+    lags = [((tq[tq >= crossing][0] - crossing) % period) / period * 360
+            for crossing in ti if np.any(tq >= crossing)]
     if not lags:
         raise ValueError("no q crossing follows an i crossing")
-    return 1 / period, float(np.mean(lags))
+    return float(np.mean(lags))

@@ -90,6 +90,42 @@ def _table(values, name):
 
 
 # -----------------------------------------------------------------------------
+# Code-step tables
+# -----------------------------------------------------------------------------
+
+def phase_table(injected, main):
+    """Phase code table (rad) from the replica's transfers to the output.
+
+    injected[k] is mixer I's transfer from the Q baseband at phase code k,
+    with mixer Q's quad held balanced, and main is its transfer from the I
+    baseband. The replica's own mismatch leaks some Q baseband even so.
+    Codes 15 and 16 inject -1 and +1 units, so the mean of their ratios is
+    that leak, and it is taken out before the arctangent.
+    """
+    injected = _transfers(injected, "injected")
+    if not (np.isfinite(main) and main != 0):
+        raise ValueError(f"main transfer {main} must be finite and non-zero")
+    ratio = np.real(injected / main)
+    return np.arctan(ratio - (ratio[15] + ratio[16]) / 2)
+
+
+def gain_table(q_path):
+    """Gain code table (dB): the Q path at each gain code against the mean of codes 15 and 16."""
+    q_path = _transfers(q_path, "q_path")
+    reference = (q_path[15] + q_path[16]) / 2
+    if reference == 0:
+        raise ValueError("codes 15 and 16 pass no Q signal")
+    return 20 * np.log10(np.abs(q_path / reference))
+
+
+def _transfers(values, name):
+    values = np.asarray(values, dtype=complex)
+    if values.shape != (CODE_COUNT,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} must hold {CODE_COUNT} finite transfers, one per code")
+    return values
+
+
+# -----------------------------------------------------------------------------
 # Signal model
 # -----------------------------------------------------------------------------
 

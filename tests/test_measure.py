@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 from roamix.measure import (compression_db, cycle_envelope, dbm_from_peak, phasor,
-                            quadrature, secant_search, sideband_suppression,
-                            vce_max_conducting, wake_time)
+                            quadrature, rising_lag, secant_search, sideband_fit,
+                            sideband_suppression, tone_fit, vce_max_conducting, wake_time)
 
 F_LO = 5.25e9
 F_BB = 120e6
@@ -277,3 +277,108 @@ def test_quadrature_fails_on_a_stuck_carrier():
 def test_quadrature_fails_on_mismatched_arrays():
     with pytest.raises(ValueError, match="same length"):
         quadrature(np.arange(10.0), np.arange(9.0), np.arange(10.0), 0)
+
+
+def test_quadrature_ignores_a_duty_cycle_error():
+    # limited carriers, q lags by 90 deg but its switching threshold is off
+    t, i, q = _carriers(90.0, points=20001)
+    i, q = np.tanh(4 * i), np.tanh(4 * (q + 0.2))
+    _, lag = quadrature(t, i, q, 0.5e-9)
+    assert lag == pytest.approx(90.0, abs=0.3)
+    assert rising_lag(t, i, q, 0.5e-9) == pytest.approx(90.0 - np.degrees(np.arcsin(0.2)), abs=0.5)
+
+
+def test_quadrature_reads_a_lag_on_unequal_carriers():
+    t, i, q = _carriers(93.0, points=20001)
+    _, lag = quadrature(t, 0.3 * i, np.tanh(3 * q), 0.5e-9)
+    assert lag == pytest.approx(93.0, abs=0.3)
+
+
+def test_rising_lag_fails_on_a_stuck_carrier():
+    t = np.linspace(0, 4e-9, 1000)
+    with pytest.raises(ValueError, match="too few"):
+        rising_lag(t, np.sin(2 * np.pi * 5e9 * t), np.zeros_like(t), 0.5e-9)
+
+
+# -----------------------------------------------------------------------------
+# Joint tone fit
+# -----------------------------------------------------------------------------
+
+def modulator(t, image_dbc=-50.0, third_phase=2.0):
+    """Wanted tone, an image, LO leak, DC, and the 3 f_lo and 7 f_lo products."""
+    return (tone(t, 0.135, F_LO - F_BB, 0.3)
+            + tone(t, 0.135 * 10 ** (image_dbc / 20), F_LO + F_BB, -2.0)
+            + tone(t, 0.002, F_LO, 1.0) + tone(t, 0.001, F_LO - 3 * F_BB, 0.5)
+            + tone(t, 0.135 * 10 ** (-11.5 / 20), 3 * F_LO + F_BB, third_phase)
+            + tone(t, 0.135 * 10 ** (-16.9 / 20), 7 * F_LO + F_BB, -0.7) + 0.004)
+
+
+def test_tone_fit_known_answer():
+    t = uneven_time(12e-9, 1.5e-12)
+    freqs = [F_LO - F_BB, F_LO + F_BB, 3 * F_LO + F_BB]
+    x = tone(t, 0.6, freqs[0], 0.4) + tone(t, 0.02, freqs[1], -1.2) + tone(t, 0.3, freqs[2], 2.5) - 0.07
+    dc, phasors = tone_fit(t, x, freqs, T0, 1 / F_BB)
+    assert dc == pytest.approx(-0.07, abs=1e-6)
+    assert phasors == pytest.approx([0.6 * np.exp(0.4j), 0.02 * np.exp(-1.2j),
+                                     0.3 * np.exp(2.5j)], abs=1e-6)
+
+
+def test_tone_fit_of_sine_is_minus_j():
+    t = np.linspace(0, 10e-9, 4001)
+    _, phasors = tone_fit(t, np.sin(2 * np.pi * 0.7e9 * t), [0.7e9], 1.3e-9, 2.1e-9)
+    assert phasors[0] == pytest.approx(-1j, abs=1e-6)
+
+
+@pytest.mark.parametrize("third_phase", np.linspace(0, 2 * np.pi, 8, endpoint=False))
+def test_sideband_fit_ignores_the_third_lo_harmonic(third_phase):
+    t = uneven_time(12e-9, 1.5e-12, seed=4)
+    x = modulator(t, third_phase=third_phase)
+    suppression, wanted, image = sideband_fit(t, x, F_LO, F_BB, T0)
+    assert suppression == pytest.approx(50.0, abs=0.1)
+    assert wanted == pytest.approx(0.135 * np.exp(0.3j), rel=1e-4)
+    assert np.angle(image) == pytest.approx(-2.0, abs=0.01)
+
+
+def test_one_period_transform_leaks_the_third_harmonic():
+    # the hazard that the joint fit removes
+    t = uneven_time(12e-9, 1.5e-12, seed=4)
+    errors = [sideband_suppression(t, modulator(t, third_phase=phase), F_LO, F_BB, T0,
+                                   periods=1)[0] - 50.0
+              for phase in np.linspace(0, 2 * np.pi, 8, endpoint=False)]
+    assert max(abs(error) for error in errors) > 2.0
+
+
+def test_sideband_fit_agrees_with_two_periods():
+    t = uneven_time(20e-9, 1.5e-12, seed=6)
+    x = modulator(t, image_dbc=-43.0)
+    one = sideband_fit(t, x, F_LO, F_BB, T0)
+    two = sideband_suppression(t, x, F_LO, F_BB, T0, periods=2)
+    assert one[0] == pytest.approx(43.0, abs=0.02)
+    assert one[0] == pytest.approx(two[0], abs=0.1)
+
+    swapped = tone(t, 0.001, F_LO - F_BB, 0.3) + tone(t, 0.1, F_LO + F_BB, -2.0)
+    assert sideband_fit(t, swapped, F_LO, F_BB, T0)[0] == pytest.approx(-40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("t, x, freqs, t0, duration, message", [
+    (np.array([]), np.array([]), [1e9], 0.0, 1e-9, "at least 2"),
+    (np.linspace(0, 10e-9, 2001), np.zeros(2000), [1e9], 1e-9, 5e-9, "equal length"),
+    (np.linspace(0, 10e-9, 2001), np.full(2001, np.nan), [1e9], 1e-9, 5e-9, "not finite"),
+    (np.linspace(0, 10e-9, 2001), np.zeros(2001), [1e9], 8e-9, 5e-9, "outside the data"),
+    (np.arange(0, 10e-9, 0.6e-9), np.zeros(17), [1e9], 1e-9, 5e-9, "over half a period"),
+    (np.linspace(0, 10e-9, 2001), np.zeros(2001), [1e9, 1e9], 1e-9, 5e-9, "twice"),
+    (np.linspace(0, 10e-9, 2001), np.zeros(2001), [], 1e-9, 5e-9, "non-empty"),
+    (np.linspace(0, 10e-9, 2001), np.zeros(2001), [-1e9], 1e-9, 5e-9, "positive"),
+    (np.linspace(0, 10e-9, 2001), np.zeros(2001), [1e9, 1.01e9], 1e-9, 1e-9, "told apart"),
+])
+def test_tone_fit_rejects(t, x, freqs, t0, duration, message):
+    with pytest.raises(ValueError, match=message):
+        tone_fit(t, x, freqs, t0, duration)
+
+
+def test_sideband_fit_rejects():
+    t = uneven_time(12e-9, 1.5e-12)
+    with pytest.raises(ValueError, match="no wanted sideband"):
+        sideband_fit(t, np.zeros_like(t), F_LO, F_BB, T0)
+    with pytest.raises(ValueError, match="wanted tone and the image"):
+        sideband_fit(t, modulator(t), F_LO, F_BB, T0, offsets=[-1, 0])

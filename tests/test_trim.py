@@ -1,6 +1,6 @@
 # =============================================================================
 # test_trim.py
-# Known-answer tests of the imbalance estimate and trim choice
+# Known-answer tests of the trim procedure and its bench helpers
 # =============================================================================
 
 import math
@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from roamix.measure import phasor, sideband_suppression
-from roamix.trim import TrimResult, codes, imbalance, model_output
+from roamix.trim import TrimResult, codes, gain_table, imbalance, model_output, phase_table
 
 F_LO = 5.25e9
 F_BB = 120e6
@@ -157,3 +157,64 @@ def test_codes_follow_measured_table():
 def test_codes_rejects(phase_table, gain_table, measured_at, message):
     with pytest.raises(ValueError, match=message):
         codes(0.01, 0.01, phase_table, gain_table, measured_at=measured_at)
+
+
+# -----------------------------------------------------------------------------
+# Code-step tables
+# -----------------------------------------------------------------------------
+
+# replica transfers: I path 0.75 V/V behind 17 deg, phase injection tan(table)
+MAIN     = 0.75 * np.exp(-0.3j)
+INJECTED = MAIN * np.tan(PHASE_TABLE)
+
+
+@pytest.mark.parametrize("leak", [0.0993, -0.0993])
+def test_phase_table_takes_its_zero_from_mid_codes(leak):
+    # tt seed 3 read +0.0955 and +0.1031 at codes 15 and 16: a 5.7 deg offset
+    table = phase_table(INJECTED + MAIN * leak, MAIN)
+    assert table == pytest.approx(PHASE_TABLE, abs=1e-12)
+    assert np.degrees(table[16]) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_phase_table_keeps_the_sign_of_the_injection():
+    table = phase_table(-INJECTED, MAIN)
+    assert table == pytest.approx(-PHASE_TABLE, abs=1e-12)
+
+
+def test_printed_phase_ignores_the_replica_leak():
+    # true error 6 deg, measured at mid codes through the real DAC
+    t = uneven_time(20e-9, 1.5e-12, seed=5)
+    g, phi, delay = 0.02, math.radians(6.0), 0.37e-9
+    mid = model_output(t, F_LO, F_BB, g, phi, c=math.tan(PHASE_TABLE[MID]),
+                       g_trim_db=GAIN_TABLE[MID], delay=delay)
+    _, wanted, image = sideband_suppression(t, mid, F_LO, F_BB, T0)
+    g_mid, phi_mid = imbalance(wanted, image, baseband_phase(t, delay))
+    table = phase_table(INJECTED + MAIN * 0.0993, MAIN)
+    result = codes(g_mid, phi_mid, table, GAIN_TABLE, measured_at=(MID, MID))
+    assert result.phi_deg == pytest.approx(6.0, abs=0.05)
+
+
+def test_gain_table_against_mid_codes():
+    q_path = 0.7 * 1.08 * 10 ** (GAIN_TABLE / 20) * np.exp(0.2j)
+    table = gain_table(q_path)
+    assert table == pytest.approx(GAIN_TABLE, abs=1e-4)
+    assert table[0] < 0 < table[31]
+
+
+@pytest.mark.parametrize("injected, main, message", [
+    (INJECTED[:31], MAIN, "injected must hold 32"),
+    (np.append(INJECTED[:31], np.nan), MAIN, "injected must hold 32"),
+    (INJECTED, 0.0, "main transfer"),
+])
+def test_phase_table_rejects(injected, main, message):
+    with pytest.raises(ValueError, match=message):
+        phase_table(injected, main)
+
+
+@pytest.mark.parametrize("q_path, message", [
+    (np.ones(30), "q_path must hold 32"),
+    (np.zeros(32), "codes 15 and 16 pass no Q signal"),
+])
+def test_gain_table_rejects(q_path, message):
+    with pytest.raises(ValueError, match=message):
+        gain_table(q_path)

@@ -25,7 +25,7 @@ vcc     vcc     0       {vdd}
 vref    vrefsup 0       {vdd}
 iref    vrefsup nlo     {iunit}
 XMref   nlo     nlo     0 0 sg13_hv_nmos w=10u l=0.5u ng=2 as=2.325p ad=2.325p ps=15.93u pd=15.93u
-vcm     vcm     0       {vdd-0.6}
+vcm     vcm     0       {vdd-0.25}
 vlob    vlob    0       {vdd-0.7}
 
 * ----------------------------------------------------------------------------
@@ -43,6 +43,12 @@ rsn     srcn    lon     50
 * ----------------------------------------------------------------------------
 
 Xcore   vcc 0 lop lon vcm vlob nlo loip loin loqp loqn roamix_core
+
+* carrier routes to the quads
+XCwoip  loip    0       cparasitic c=30f
+XCwoin  loin    0       cparasitic c=30f
+XCwoqp  loqp    0       cparasitic c=30f
+XCwoqn  loqn    0       cparasitic c=30f
 
 * ----------------------------------------------------------------------------
 * Mixer quad loads
@@ -74,13 +80,13 @@ imq2    emq2    0       1.85m
 
 .control
 set num_threads=1
-save time i(vcc) v(vcc) v(loip) v(loin) v(loqp) v(loqn)
+save time i(vcc) v(vcc) v(loip) v(loin) v(loqp) v(loqn) v(vcm)
 save v(xcore.xdiv.a_p) v(xcore.xdiv.a_n) v(xcore.xdiv.b_p) v(xcore.xdiv.b_n)
-save v(xcore.xdiv.bufp) v(xcore.xdiv.bufn) v(xcore.xdiv.bufe) v(xcore.xdiv.clkp) v(xcore.xdiv.clkn)
+save v(xcore.xdiv.termp) v(xcore.xdiv.termn) v(xcore.xdiv.clkp) v(xcore.xdiv.clkn)
 save v(xcore.xdiv.a_d) v(xcore.xdiv.a_r) v(xcore.xdiv.a_e) v(xcore.xdiv.b_d) v(xcore.xdiv.b_r) v(xcore.xdiv.b_e)
 save v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn)
 save v(xcore.xbufi.tail) v(xcore.xbufq.tail)
-foreach dev xdiv.xqkp xdiv.xqkn xdiv.xqfp xdiv.xqfn xdiv.xqadp xdiv.xqadn xdiv.xqarp xdiv.xqarn xdiv.xqacp xdiv.xqacn xdiv.xqbdp xdiv.xqbdn xdiv.xqbrp xdiv.xqbrn xdiv.xqbcp xdiv.xqbcn xdiv.xqoip xdiv.xqoin xdiv.xqoqp xdiv.xqoqn xbufi.xqp xbufi.xqn xbufq.xqp xbufq.xqn
+foreach dev xdiv.xqfp1 xdiv.xqfn1 xdiv.xqadp1 xdiv.xqadn1 xdiv.xqarp1 xdiv.xqarn1 xdiv.xqacp1 xdiv.xqacn1 xdiv.xqbdp1 xdiv.xqbdn1 xdiv.xqbrp1 xdiv.xqbrn1 xdiv.xqbcp1 xdiv.xqbcn1 xdiv.xqoip xdiv.xqoin xdiv.xqoqp xdiv.xqoqn xbufi.xqp1 xbufi.xqn1 xbufq.xqp1 xbufq.xqn1
   save @q.xcore.{$dev}.qnpn13g2[ic]
 end
 
@@ -118,32 +124,30 @@ let lobuf_low = -vecmax(-v(loip) * window - 10 * (1 - window))
 meas tran ivcc avg i(vcc) from=4n to=8n
 let idd_ma = -ivcc * 1000
 
-* highest Vce of a conducting HBT in the core
-let stress = vector(24)
-let stress[0] = vecmax((@q.xcore.xdiv.xqkp.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.bufn) - v(xcore.xdiv.bufe)) * window)
-let stress[1] = vecmax((@q.xcore.xdiv.xqkn.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.bufp) - v(xcore.xdiv.bufe)) * window)
-let stress[2] = vecmax((@q.xcore.xdiv.xqfp.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.xdiv.clkp)) * window)
-let stress[3] = vecmax((@q.xcore.xdiv.xqfn.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.xdiv.clkn)) * window)
-let stress[4] = vecmax((@q.xcore.xdiv.xqadp.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_n) - v(xcore.xdiv.a_d)) * window)
-let stress[5] = vecmax((@q.xcore.xdiv.xqadn.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_p) - v(xcore.xdiv.a_d)) * window)
-let stress[6] = vecmax((@q.xcore.xdiv.xqarp.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_n) - v(xcore.xdiv.a_r)) * window)
-let stress[7] = vecmax((@q.xcore.xdiv.xqarn.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_p) - v(xcore.xdiv.a_r)) * window)
-let stress[8] = vecmax((@q.xcore.xdiv.xqacp.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_d) - v(xcore.xdiv.a_e)) * window)
-let stress[9] = vecmax((@q.xcore.xdiv.xqacn.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_r) - v(xcore.xdiv.a_e)) * window)
-let stress[10] = vecmax((@q.xcore.xdiv.xqbdp.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_n) - v(xcore.xdiv.b_d)) * window)
-let stress[11] = vecmax((@q.xcore.xdiv.xqbdn.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_p) - v(xcore.xdiv.b_d)) * window)
-let stress[12] = vecmax((@q.xcore.xdiv.xqbrp.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_n) - v(xcore.xdiv.b_r)) * window)
-let stress[13] = vecmax((@q.xcore.xdiv.xqbrn.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_p) - v(xcore.xdiv.b_r)) * window)
-let stress[14] = vecmax((@q.xcore.xdiv.xqbcp.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_d) - v(xcore.xdiv.b_e)) * window)
-let stress[15] = vecmax((@q.xcore.xdiv.xqbcn.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_r) - v(xcore.xdiv.b_e)) * window)
-let stress[16] = vecmax((@q.xcore.xdiv.xqoip.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.ip)) * window)
-let stress[17] = vecmax((@q.xcore.xdiv.xqoin.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.in)) * window)
-let stress[18] = vecmax((@q.xcore.xdiv.xqoqp.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.qp)) * window)
-let stress[19] = vecmax((@q.xcore.xdiv.xqoqn.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.qn)) * window)
-let stress[20] = vecmax((@q.xcore.xbufi.xqp.qnpn13g2[ic] gt 10u) * (v(loin) - v(xcore.xbufi.tail)) * window)
-let stress[21] = vecmax((@q.xcore.xbufi.xqn.qnpn13g2[ic] gt 10u) * (v(loip) - v(xcore.xbufi.tail)) * window)
-let stress[22] = vecmax((@q.xcore.xbufq.xqp.qnpn13g2[ic] gt 10u) * (v(loqn) - v(xcore.xbufq.tail)) * window)
-let stress[23] = vecmax((@q.xcore.xbufq.xqn.qnpn13g2[ic] gt 10u) * (v(loqp) - v(xcore.xbufq.tail)) * window)
+* highest Vce of a conducting HBT in the core, first unit of each group
+let stress = vector(22)
+let stress[0] = vecmax((@q.xcore.xdiv.xqfp1.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.xdiv.clkp)) * window)
+let stress[1] = vecmax((@q.xcore.xdiv.xqfn1.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.xdiv.clkn)) * window)
+let stress[2] = vecmax((@q.xcore.xdiv.xqadp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_n) - v(xcore.xdiv.a_d)) * window)
+let stress[3] = vecmax((@q.xcore.xdiv.xqadn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_p) - v(xcore.xdiv.a_d)) * window)
+let stress[4] = vecmax((@q.xcore.xdiv.xqarp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_n) - v(xcore.xdiv.a_r)) * window)
+let stress[5] = vecmax((@q.xcore.xdiv.xqarn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_p) - v(xcore.xdiv.a_r)) * window)
+let stress[6] = vecmax((@q.xcore.xdiv.xqacp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_d) - v(xcore.xdiv.a_e)) * window)
+let stress[7] = vecmax((@q.xcore.xdiv.xqacn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_r) - v(xcore.xdiv.a_e)) * window)
+let stress[8] = vecmax((@q.xcore.xdiv.xqbdp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_n) - v(xcore.xdiv.b_d)) * window)
+let stress[9] = vecmax((@q.xcore.xdiv.xqbdn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_p) - v(xcore.xdiv.b_d)) * window)
+let stress[10] = vecmax((@q.xcore.xdiv.xqbrp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_n) - v(xcore.xdiv.b_r)) * window)
+let stress[11] = vecmax((@q.xcore.xdiv.xqbrn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_p) - v(xcore.xdiv.b_r)) * window)
+let stress[12] = vecmax((@q.xcore.xdiv.xqbcp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_d) - v(xcore.xdiv.b_e)) * window)
+let stress[13] = vecmax((@q.xcore.xdiv.xqbcn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_r) - v(xcore.xdiv.b_e)) * window)
+let stress[14] = vecmax((@q.xcore.xdiv.xqoip.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.ip)) * window)
+let stress[15] = vecmax((@q.xcore.xdiv.xqoin.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.in)) * window)
+let stress[16] = vecmax((@q.xcore.xdiv.xqoqp.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.qp)) * window)
+let stress[17] = vecmax((@q.xcore.xdiv.xqoqn.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.qn)) * window)
+let stress[18] = vecmax((@q.xcore.xbufi.xqp1.qnpn13g2[ic] gt 10u) * (v(loin) - v(xcore.xbufi.tail)) * window)
+let stress[19] = vecmax((@q.xcore.xbufi.xqn1.qnpn13g2[ic] gt 10u) * (v(loip) - v(xcore.xbufi.tail)) * window)
+let stress[20] = vecmax((@q.xcore.xbufq.xqp1.qnpn13g2[ic] gt 10u) * (v(loqn) - v(xcore.xbufq.tail)) * window)
+let stress[21] = vecmax((@q.xcore.xbufq.xqn1.qnpn13g2[ic] gt 10u) * (v(loqp) - v(xcore.xbufq.tail)) * window)
 let vce_max = vecmax(stress)
 
 let fin_ghz = fin / 1g

@@ -25,7 +25,7 @@ vcc     vcc     0       {vdd}
 vref    vrefsup 0       {vdd}
 iref    vrefsup nlo     {iunit}
 XMref   nlo     nlo     0 0 sg13_hv_nmos w=10u l=0.5u ng=2 as=2.325p ad=2.325p ps=15.93u pd=15.93u
-vlob    vlob    0       {vdd-0.7}
+vlob    vlob    0       {vdd-0.57}
 
 * ----------------------------------------------------------------------------
 * Drive
@@ -63,7 +63,7 @@ im2     em2     0       1.85m
 .control
 set num_threads=1
 save time i(vcc) v(outp) v(outn) v(xbuf.basep) v(xbuf.basen) v(xbuf.tail)
-save @q.xbuf.xqp.qnpn13g2[ic] @q.xbuf.xqn.qnpn13g2[ic]
+save @q.xbuf.xqp1.qnpn13g2[ic] @q.xbuf.xqp2.qnpn13g2[ic] @q.xbuf.xqn1.qnpn13g2[ic] @q.xbuf.xqn2.qnpn13g2[ic]
 
 * full drive
 tran 1p 4n 0 2p
@@ -74,9 +74,11 @@ let base_swing = vecmax(v(xbuf.basep) * window) + vecmax(-v(xbuf.basep) * window
 let swing_full = lobuf_high - lobuf_low
 meas tran ivcc avg i(vcc) from=2n to=4n
 let idd_ma = -ivcc * 1000
-let stress = vector(2)
-let stress[0] = vecmax((@q.xbuf.xqp.qnpn13g2[ic] gt 10u) * (v(outn) - v(xbuf.tail)) * window)
-let stress[1] = vecmax((@q.xbuf.xqn.qnpn13g2[ic] gt 10u) * (v(outp) - v(xbuf.tail)) * window)
+let stress = vector(4)
+let stress[0] = vecmax((@q.xbuf.xqp1.qnpn13g2[ic] gt 10u) * (v(outn) - v(xbuf.tail)) * window)
+let stress[1] = vecmax((@q.xbuf.xqp2.qnpn13g2[ic] gt 10u) * (v(outn) - v(xbuf.tail)) * window)
+let stress[2] = vecmax((@q.xbuf.xqn1.qnpn13g2[ic] gt 10u) * (v(outp) - v(xbuf.tail)) * window)
+let stress[3] = vecmax((@q.xbuf.xqn2.qnpn13g2[ic] gt 10u) * (v(outp) - v(xbuf.tail)) * window)
 let vce_max = vecmax(stress)
 let tail_min = -vecmax(-v(xbuf.tail) * window - 10 * (1 - window))
 print lobuf_high lobuf_low swing_full base_swing idd_ma vce_max tail_min

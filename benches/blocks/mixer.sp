@@ -29,10 +29,11 @@ XMREF nsig nsig 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 as=1.55p ad=1.55p ps=10.62u p
 * ----------------------------------------------------------------------------
 * LO drive
 * ----------------------------------------------------------------------------
-* Limited 5.25 GHz square wave at VCC-0.3 and VCC-0.7, 40 ps edges, through
-* 250 ohm, the LO buffer's own load resistance.
-VLOP  slop 0  pulse({vdd-0.7} {vdd-0.3} 0 40p 40p {0.5/flo-40p} {1/flo})
-VLON  slon 0  pulse({vdd-0.3} {vdd-0.7} 0 40p 40p {0.5/flo-40p} {1/flo})
+* Limited 5.25 GHz square wave at VCC-0.19 and VCC-0.59 (the LO buffer
+* levels at typical), 40 ps edges, through 250 ohm, the LO buffer's own load
+* resistance.
+VLOP  slop 0  pulse({vdd-0.59} {vdd-0.19} 0 40p 40p {0.5/flo-40p} {1/flo})
+VLON  slon 0  pulse({vdd-0.19} {vdd-0.59} 0 40p 40p {0.5/flo-40p} {1/flo})
 RLOP  slop lop  250
 RLON  slon lon  250
 
@@ -53,7 +54,7 @@ RTN   stn  tn   50
 * ----------------------------------------------------------------------------
 * Mixer I, its phase DAC at code 16, output stage
 * ----------------------------------------------------------------------------
-XMIX  vcc 0 nsig lop lon bbp bbn tp tn ta tb mp mn roamix_mixer
+XMIX  vcc 0 nsig nsig lop lon bbp bbn tp tn ta tb mp mn roamix_mixer
 XDAC  vcc 0 nsig vcc 0 0 0 0 ta tb roamix_trimdac unit_w=4.05u
 XOUT  vcc 0 nsig mp mn outp outn roamix_outbuf
 RLOAD outp outn 100

@@ -54,14 +54,14 @@ VB0   b0   0  0
 * ----------------------------------------------------------------------------
 * Mixer with phase DAC, mixer with gain DAC, each with an output stage
 * ----------------------------------------------------------------------------
-XMIXP vcc 0 nsig lop lon bbp bbn tp tn tap tbp mpp mpn roamix_mixer
+XMIXP vcc 0 nsig nsig lop lon bbp bbn tp tn tap tbp mpp mpn roamix_mixer
 XDACP vcc 0 nsig b4 b3 b2 b1 b0 tap tbp roamix_trimdac unit_w=4.05u
 XOUTP vcc 0 nsig mpp mpn outpp outpn roamix_outbuf
 RLDP  outpp outpn 100
 IMSP1 mpp  0  {1.93m*ptat}
 IMSP2 mpn  0  {1.93m*ptat}
 
-XMIXG vcc 0 nsig lop lon bbp bbn tp tn tag tbg mgp mgn roamix_mixer
+XMIXG vcc 0 nsig nsig lop lon bbp bbn tp tn tag tbg mgp mgn roamix_mixer
 XDACG vcc 0 nsig b4 b3 b2 b1 b0 tag tbg roamix_trimdac unit_w=6.3u
 XOUTG vcc 0 nsig mgp mgn outgp outgn roamix_outbuf
 RLDG  outgp outgn 100
