@@ -71,8 +71,8 @@ imq1    emq1    0       1.85m
 imq2    emq2    0       1.85m
 
 * latch state, since an operating point alone leaves the loop metastable
-.ic v(xcore.xdiv.a_p)={vdd-0.05} v(xcore.xdiv.a_n)={vdd-0.33}
-+   v(xcore.xdiv.b_p)={vdd-0.05} v(xcore.xdiv.b_n)={vdd-0.33}
+.ic v(xcore.latch_ip)={vdd-0.05} v(xcore.latch_in)={vdd-0.33}
++   v(xcore.latch_qp)={vdd-0.05} v(xcore.latch_qn)={vdd-0.33}
 
 * ----------------------------------------------------------------------------
 * Run and measurements
@@ -81,7 +81,7 @@ imq2    emq2    0       1.85m
 .control
 set num_threads=1
 save time i(vcc) v(vcc) v(loip) v(loin) v(loqp) v(loqn) v(vcm)
-save v(xcore.xdiv.a_p) v(xcore.xdiv.a_n) v(xcore.xdiv.b_p) v(xcore.xdiv.b_n)
+save v(xcore.latch_ip) v(xcore.latch_in) v(xcore.latch_qp) v(xcore.latch_qn)
 save v(xcore.xdiv.termp) v(xcore.xdiv.termn) v(xcore.xdiv.clkp) v(xcore.xdiv.clkn)
 save v(xcore.xdiv.a_d) v(xcore.xdiv.a_r) v(xcore.xdiv.a_e) v(xcore.xdiv.b_d) v(xcore.xdiv.b_r) v(xcore.xdiv.b_e)
 save v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn)
@@ -117,8 +117,8 @@ end
 let quad_error_deg = abs(360 * delay_sum / 16 / period - 90)
 
 * levels
-let latch_high = vecmax(v(xcore.xdiv.a_p) * window)
-let latch_low = -vecmax(-v(xcore.xdiv.a_p) * window - 10 * (1 - window))
+let latch_high = vecmax(v(xcore.latch_ip) * window)
+let latch_low = -vecmax(-v(xcore.latch_ip) * window - 10 * (1 - window))
 let lobuf_high = vecmax(v(loip) * window)
 let lobuf_low = -vecmax(-v(loip) * window - 10 * (1 - window))
 meas tran ivcc avg i(vcc) from=4n to=8n
@@ -128,16 +128,16 @@ let idd_ma = -ivcc * 1000
 let stress = vector(22)
 let stress[0] = vecmax((@q.xcore.xdiv.xqfp1.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.xdiv.clkp)) * window)
 let stress[1] = vecmax((@q.xcore.xdiv.xqfn1.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.xdiv.clkn)) * window)
-let stress[2] = vecmax((@q.xcore.xdiv.xqadp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_n) - v(xcore.xdiv.a_d)) * window)
-let stress[3] = vecmax((@q.xcore.xdiv.xqadn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_p) - v(xcore.xdiv.a_d)) * window)
-let stress[4] = vecmax((@q.xcore.xdiv.xqarp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_n) - v(xcore.xdiv.a_r)) * window)
-let stress[5] = vecmax((@q.xcore.xdiv.xqarn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_p) - v(xcore.xdiv.a_r)) * window)
+let stress[2] = vecmax((@q.xcore.xdiv.xqadp1.qnpn13g2[ic] gt 10u) * (v(xcore.latch_in) - v(xcore.xdiv.a_d)) * window)
+let stress[3] = vecmax((@q.xcore.xdiv.xqadn1.qnpn13g2[ic] gt 10u) * (v(xcore.latch_ip) - v(xcore.xdiv.a_d)) * window)
+let stress[4] = vecmax((@q.xcore.xdiv.xqarp1.qnpn13g2[ic] gt 10u) * (v(xcore.latch_in) - v(xcore.xdiv.a_r)) * window)
+let stress[5] = vecmax((@q.xcore.xdiv.xqarn1.qnpn13g2[ic] gt 10u) * (v(xcore.latch_ip) - v(xcore.xdiv.a_r)) * window)
 let stress[6] = vecmax((@q.xcore.xdiv.xqacp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_d) - v(xcore.xdiv.a_e)) * window)
 let stress[7] = vecmax((@q.xcore.xdiv.xqacn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.a_r) - v(xcore.xdiv.a_e)) * window)
-let stress[8] = vecmax((@q.xcore.xdiv.xqbdp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_n) - v(xcore.xdiv.b_d)) * window)
-let stress[9] = vecmax((@q.xcore.xdiv.xqbdn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_p) - v(xcore.xdiv.b_d)) * window)
-let stress[10] = vecmax((@q.xcore.xdiv.xqbrp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_n) - v(xcore.xdiv.b_r)) * window)
-let stress[11] = vecmax((@q.xcore.xdiv.xqbrn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_p) - v(xcore.xdiv.b_r)) * window)
+let stress[8] = vecmax((@q.xcore.xdiv.xqbdp1.qnpn13g2[ic] gt 10u) * (v(xcore.latch_qn) - v(xcore.xdiv.b_d)) * window)
+let stress[9] = vecmax((@q.xcore.xdiv.xqbdn1.qnpn13g2[ic] gt 10u) * (v(xcore.latch_qp) - v(xcore.xdiv.b_d)) * window)
+let stress[10] = vecmax((@q.xcore.xdiv.xqbrp1.qnpn13g2[ic] gt 10u) * (v(xcore.latch_qn) - v(xcore.xdiv.b_r)) * window)
+let stress[11] = vecmax((@q.xcore.xdiv.xqbrn1.qnpn13g2[ic] gt 10u) * (v(xcore.latch_qp) - v(xcore.xdiv.b_r)) * window)
 let stress[12] = vecmax((@q.xcore.xdiv.xqbcp1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_d) - v(xcore.xdiv.b_e)) * window)
 let stress[13] = vecmax((@q.xcore.xdiv.xqbcn1.qnpn13g2[ic] gt 10u) * (v(xcore.xdiv.b_r) - v(xcore.xdiv.b_e)) * window)
 let stress[14] = vecmax((@q.xcore.xdiv.xqoip.qnpn13g2[ic] gt 10u) * (v(vcc) - v(xcore.ip)) * window)
