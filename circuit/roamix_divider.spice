@@ -38,8 +38,9 @@ XRtc    tcent   vcm     vss rppd w=2u l=0.51u
 * error, while the source sine at 0.45 V differential peak already crosses
 * at 30 V/ns. vcm sits at VCC-0.25, so the clock CM is VCC-1.1.
 
-* ft table, 0.4 mA per unit, four units a side, each side drives eight
-* clock pair units
+* ft table, 0.2 mA per unit, eight units a side, each side drives eight
+* clock pair units. Eight units halved the followers' share of the phase
+* error against four at the same current.
 XQfp1   vcc     termp   clkp    vss npn13G2 Nx=1
 XQfn1   vcc     termn   clkn    vss npn13G2 Nx=1
 XQfp2   vcc     termp   clkp    vss npn13G2 Nx=1
@@ -48,6 +49,14 @@ XQfp3   vcc     termp   clkp    vss npn13G2 Nx=1
 XQfn3   vcc     termn   clkn    vss npn13G2 Nx=1
 XQfp4   vcc     termp   clkp    vss npn13G2 Nx=1
 XQfn4   vcc     termn   clkn    vss npn13G2 Nx=1
+XQfp5   vcc     termp   clkp    vss npn13G2 Nx=1
+XQfn5   vcc     termn   clkn    vss npn13G2 Nx=1
+XQfp6   vcc     termp   clkp    vss npn13G2 Nx=1
+XQfn6   vcc     termn   clkn    vss npn13G2 Nx=1
+XQfp7   vcc     termp   clkp    vss npn13G2 Nx=1
+XQfn7   vcc     termn   clkn    vss npn13G2 Nx=1
+XQfp8   vcc     termp   clkp    vss npn13G2 Nx=1
+XQfn8   vcc     termn   clkn    vss npn13G2 Nx=1
 XQfd1   vcc     vcc     fdum1   vss npn13G2 Nx=1
 XQfd2   vcc     vcc     fdum2   vss npn13G2 Nx=1
 * 150 ohm keeps the sink drain capacitance off the clock line

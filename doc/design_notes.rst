@@ -313,6 +313,14 @@ its fix. All were seen on the schematic with the runs named.
    at full scale at slow_cold. The LO buffer CM drop went from 219 to 121 ohm with vlob at VCC-0.57 V, which
    gave 0.300 V at slow_cold and -20 C at full scale.
 
+1.40 Clock followers still the largest share
+   Seen in the attribution of the worst of 20 seeds at typical (schematic,
+   four follower units a side): the followers gave +1.35 deg over the MOS
+   and resistor part. Their current made no difference (note 1.22), and
+   eight units a side at the same 1.6 mA took the 20-seed spread from 1.08 to
+   0.73 deg rms. The wider follower row moved the latch axes from 66 to
+   90 um off the core axis.
+
 2. Stationarity of the analysis window
 --------------------------------------
 
@@ -351,3 +359,60 @@ VCC-1.22 V at typical instead of VCC-1.15 V. At slow_cold the baseband pairs
 are then forward-biased base to collector by 0.44 V at nominal drive and
 0.55 V at full scale. This is open: a higher LO high level or a lower baseband
 common mode would fix it, and the second issue takes it up with the corners.
+
+4. Quadrature of the LO core
+----------------------------
+
+The figures below come from the divide bench (benches/divide.sp: bias, core
+and both mixer quads on their tails, 6 ns at 10.5 GHz, read from 4 ns on) at
+typical. The quadrature error is the phase between the fundamentals of the I
+and Q carriers, less 90 deg.
+
+The spread over 20 mismatch seeds (``make quadseeds``; the first cut and the
+new core on the schematic with ``--schematic``) was:
+
+==================================  ==========  ==========  ==========
+Netlist                             rms (deg)   largest     at seed
+==================================  ==========  ==========  ==========
+first cut (commit d7970cc)          3.99        8.61        13
+new core, schematic                 0.73        1.42        19
+new core, extracted                 0.85        1.88        9
+==================================  ==========  ==========  ==========
+
+The first cut read 4.57 deg rms (largest 8.90 deg) with the rising-edge
+reading it was signed off with. The extracted and schematic runs draw their
+mismatch in another device order, so a seed number does not name the same
+draw in both.
+
+The table below splits one seed's error by HBT group with ``make
+attribution`` (benches/attribute.py): every emitter area but those of one
+group is reset to 1 after the draw, so each row is that group's share plus the
+MOS and resistor part of the last row. The first cut was run with the same
+bench on the circuits of commit d7970cc.
+
+================================  =============  =============  ==============
+HBT group kept                    first cut, 3   new core, 3    new core, 19
+================================  =============  =============  ==============
+every HBT                         -7.05          -0.12          -1.42
+clock buffer                      -3.48          (removed)      (removed)
+clock followers                   -2.65          +0.42          +0.24
+latch A clock pair                -2.65          -0.12          -0.05
+latch B clock pair                -1.33          +0.14          +0.08
+latch A data and hold pairs       -0.57          -0.10          -0.17
+latch B data and hold pairs       -1.42          +0.16          -0.27
+output followers                  -0.75          +0.16          +0.04
+LO buffers                        -0.59          -0.10          -0.68
+bias                              -0.91          +0.15          +0.12
+mixer quads                       -1.10          +0.37          +0.11
+none (MOS and resistors only)     -0.92          +0.15          +0.10
+================================  =============  =============  ==============
+
+Seed 19 is the largest of the 20 on the new schematic. With four clock
+follower units a side its largest share had been the followers' (+1.35 deg
+above the MOS and resistor part on that netlist's worst seed), and eight units
+a side at the same 1.6 mA took the 20-seed spread from 1.08 to 0.73 deg rms
+(note 1.40).
+
+The quadrature rows on the extracted core are in the README's results, from
+the CI run. With the Q carrier route of fault q_route_long lengthened, two
+samples at typical read 5.85 and 6.30 deg.

@@ -110,8 +110,8 @@ the first cut.
      - serious
      - Every HBT of the core is a unit instance. The clock buffer is gone
        and the clock followers take the clock from the termination. The
-       clock followers and clock pairs have four units a side, the data and
-       hold pairs two, the output followers run 0.6 mA.
+       clock followers have eight units a side, the clock pairs four, the
+       data and hold pairs two, and the output followers run 0.6 mA.
      - quadrature_error on five samples at every corner in both
        configurations (extracted), suppression_ends, make quadseeds, make
        attribution (tables in the design notes)

@@ -383,8 +383,8 @@ def lo_buffer(library, kit, schematic):
 # followers) and the latch data rows over it.
 CLOCK_Y   = 0.0
 DATA_Y    = 18.0
-LATCH_X   = 66.0       # latch axes, I left and Q right of the core axis
-EDGE_X    = 116.0      # supply spines at the left and right edges
+LATCH_X   = 90.0       # latch axes, I left and Q right of the core axis
+EDGE_X    = 140.0      # supply spines at the left and right edges
 
 # The clock pair and the latch outputs that cross between the latches run
 # between vcc shields, so that both latches and both phases see the same
