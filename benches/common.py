@@ -101,7 +101,9 @@ def dummy_nodesets(devices):
     A dummy (base and collector on vcc) keeps its emitter on a net of its own
     with no DC path but rshunt. The first Newton step of the PD operating point
     left those emitters at 0 V, reverse-biased by VCC, and the matrix went
-    singular at tt and 85 C. A start near the diode level avoids that.
+    singular at tt and 85 C. A start near the diode level avoids that. Only
+    the power-down operating point takes these: in the active one at 85 C
+    they stopped the trim runs at the PTAT core diode.
     """
     users = {}
     for device in devices:
@@ -111,9 +113,3 @@ def dummy_nodesets(devices):
                        if device.nodes[0] == device.nodes[1] == "vcc"
                        and users[device.nodes[2]] == 1})
     return [f".nodeset v({net})={{vdd-0.5}}" for net in emitters]
-
-
-def start_nodesets(netlist, stimulus_text):
-    """The thermal and dummy-emitter .nodeset lines of a whole-macro deck."""
-    devices = npn_devices([netlist, TOP], stimulus_text)
-    return "\n".join([thermal_nodesets(netlist, stimulus_text), *dummy_nodesets(devices)])

@@ -6,7 +6,7 @@ import math
 import os
 import sys
 
-from common import Context, start_nodesets, stimulus
+from common import Context, stimulus, thermal_nodesets
 
 from roamix.measure import compression_db, dbm_from_peak, secant_search, sideband_fit
 from roamix.spice import read_wrdata
@@ -30,7 +30,7 @@ class Bench:
     def __init__(self, context):
         self.context = context
         self.macro = stimulus()
-        self.nodesets = start_nodesets(context.netlist, self.macro)
+        self.nodesets = thermal_nodesets(context.netlist, self.macro)
         self.runs = []
 
     def output_dbm(self, abb):

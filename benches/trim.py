@@ -6,7 +6,7 @@ import math
 import os
 import sys
 
-from common import Context, start_nodesets, stimulus
+from common import Context, stimulus, thermal_nodesets
 from roamix.measure import sideband_fit
 from roamix.spice import Session, read_measures, read_wrdata
 from roamix.trim import codes, imbalance
@@ -70,7 +70,7 @@ class Trim:
         # junction voltage (about 18 mA a unit), which sends the self-heating
         # nodes far above ambient. From 85 C the kit model then returns NaN
         # and the operating point fails, so those nodes start at zero rise.
-        self.nodesets = start_nodesets(context.netlist, self.stimulus)
+        self.nodesets = thermal_nodesets(context.netlist, self.stimulus)
 
     def suppression(self, vdd, temp, ph, gn):
         self.runs += 1

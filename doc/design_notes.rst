@@ -304,9 +304,8 @@ its fix. All were seen on the schematic with the runs named.
    operating point went singular at the open emitters of the dummy HBTs.
    Those emitters have no DC path but rshunt, and the first Newton step
    leaves them at 0 V, reverse-biased by VCC. Whether it converged changed
-   with unrelated edits. Every command bench that runs the whole macro now
-   sets a .nodeset at VCC-0.5 V on each dummy emitter, found in the
-   simulated netlist (benches/common.py).
+   with unrelated edits. The wakeup bench sets a .nodeset at VCC-0.5 V on
+   each dummy emitter, found in the simulated netlist (benches/common.py).
 
 1.39 Baseband pair forward-biased at slow_cold
    The first cut had 0.44 V base to collector at nominal drive and 0.55 V
@@ -321,6 +320,15 @@ its fix. All were seen on the schematic with the runs named.
    0.73 deg rms. The wider follower row moved the latch axes from 66 to
    90 um off the core axis.
 
+1.41 Dummy-emitter nodesets stopped the trim runs at 85 C
+   Seen in the first whole CI run of this work: 9 of 15 trim commands gave
+   no figure, each at a 2.375 V or 2.625 V end at 85 C, where the active
+   operating point failed at the PTAT core diode (timestep too small at
+   the initial time point). The trim and compression benches had been given
+   the dummy-emitter nodesets of note 1.38 as well as the thermal ones. Every
+   failed deck, rerun as an operating point without the dummy-emitter
+   nodesets, converged, so those two benches carry the thermal nodesets only.
+
 2. Stationarity of the analysis window
 --------------------------------------
 
@@ -334,31 +342,39 @@ differential leaves no thermal drift that moves the image.
 3. Levels at both temperature ends
 ----------------------------------
 
-The levels below were read from the block benches (benches/blocks/core.sp and
-benches/blocks/mixer.sp, schematic) at the three corners, with the bias lines
-stood in by ideal sources scaled to the PTAT current of each corner (0.77 of
-typical at slow_cold, 1.2 to 1.3 at fast_hot). The mixer bench drives its quad
-with an ideal trapezoid through 250 ohm.
+The levels below were read from whole-macro runs with a full-scale tone
+(0.125 V a pin), codes 16, schematic, over 3 to 10.5 ns, with the slow and
+fast process corners at both temperature ends (the final circuits of this
+work, clock followers at eight units a side). Highs and lows are the extremes
+over the window, so they hold the ripple of the clock edges.
 
-==============================  ============  ============  ============
-Node                            tt (27 C)     slow_cold     fast_hot
-==============================  ============  ============  ============
-Latch output high, low (V)      2.456, 2.198  2.339, 2.140  2.577, 2.274
-LO buffer output high, low (V)  2.146, 1.740  2.088, 1.770  2.224, 1.759
-Quad emitters (V)               1.283         1.127         1.449
-Baseband pair emitters (V)      0.437         0.400         0.484
-Baseband pair Vbc peak (V)      0.275         0.437         0.103
-Output pair emitters (V)        1.35          1.24          1.47
-Highest Vce in the core (V)     1.275         1.278         1.275
-Highest quad Vce (V)            1.207         1.291         1.102
-==============================  ============  ============  ============
+==================================  ============  ============  ============  ============
+Node                                ss, -20 C     ss, 85 C      ff, -20 C     ff, 85 C
+                                    2.375 V       2.375 V       2.625 V       2.625 V
+==================================  ============  ============  ============  ============
+Latch output high, low (V)          2.384, 2.077  2.379, 2.042  2.623, 2.273  2.615, 2.218
+LO buffer output high, low (V)      2.232, 1.891  2.199, 1.818  2.454, 2.043  2.415, 1.937
+VCC less LO high (V)                0.143         0.176         0.171         0.210
+Quad emitters, mean and lowest (V)  1.243, 1.120  1.267, 1.138  1.481, 1.315  1.497, 1.317
+Baseband pair emitters (V)          0.414         0.486         0.420         0.494
+Baseband pair Vbc peak (V)          0.295         0.277         0.098         0.098
+Quad Vbc peak (V)                   0.143         0.148         0.179         0.200
+Shared load drop (V)                0.184         0.226         0.224         0.282
+Output pair emitters (V)            1.268         1.294         1.491         1.500
+Output pair collectors (V)          2.149         2.113         2.341         2.291
+Highest Vce in the core (V)         1.270         1.216         1.324         1.271
+Highest quad Vce (V)                1.153         1.089         1.194         1.136
+Supply current (mA)                 23.0          27.3          33.7          40.6
+==================================  ============  ============  ============  ============
 
-The LO buffer outputs sit about 50 mV lower than planned (VCC-0.35 and
-VCC-0.76), which the Vce rule at -20 C needed, so the quad emitters sit
-VCC-1.22 V at typical instead of VCC-1.15 V. At slow_cold the baseband pairs
-are then forward-biased base to collector by 0.44 V at nominal drive and
-0.55 V at full scale. This is open: a higher LO high level or a lower baseband
-common mode would fix it, and the second issue takes it up with the corners.
+The highest Vce in the core is a clock follower at every point. The baseband
+pairs are forward-biased base to collector by at most 0.295 V at slow process
+and -20 C, under the 0.3 V of the plan with 5 mV to spare. The quad Vbc peaks
+at +0.20 V, so the plan's rule of a quad Vbc under 0 V is not kept. The LO
+high level was raised to bring the baseband pairs under 0.3 V, and the quads
+then sit 0.14 to 0.20 V forward at their peaks. Compression read 0.60 dB at
+slow_cold with these levels. This trade is open for review. The latch data pairs are
+forward-biased by at most 0.32 V at fast_hot (note 1.33).
 
 4. Quadrature of the LO core
 ----------------------------

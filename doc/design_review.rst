@@ -157,21 +157,27 @@ the first cut.
        1.44 V at -20 C (the LO buffers), and wake-up 45.5 ns at slow_cold,
        with layout parasitics still to come.
      - moderate
-     - WAKE16
+     - The LO bias line has 2 pF to VCC against the kick of the divider
+       followers, the signal-path line is released on a level, and 12 uA
+       bleeds hold the quad emitters before the baseband tails start
+       (design notes 1.34, 1.35).
      - hbt_vce and wakeup on the extracted core
    * - 17
      - With the LO buffer outputs 50 mV under plan, the baseband pairs sat
        0.44 V base to collector forward at nominal drive and 0.55 V at full
        scale at slow_cold.
      - moderate
-     - WAKE17
+     - LO buffer CM drop of 121 ohm and vlob at VCC-0.57 V: at most 0.295 V
+       at slow process and -20 C, full scale. The quads then sit up to
+       0.20 V forward, which the level table records.
      - the level table at both temperature ends, compression at slow_cold
    * - 18
      - The plan let the signal-path line rise 2 to 3 ns after the LO lines.
        The first cut did that and put 1.506 V on a baseband pair at fast_hot
        and 85 C.
      - serious
-     - WAKE18
+     - nsig is held low until a comparator sees nlo at about 40 % of its
+       tail current, then driven through 150 ohm; PD pulls nsig down first.
      - hbt_vce through release at both temperature ends on every corner,
        extracted core
    * - 19

@@ -2,23 +2,27 @@
 
 roamix is a trimmed 5 GHz quadrature modulator macro in IHP SG13G2 for the IF
 stage of a 60 GHz OFDM transmitter. A 9.5 to 10.5 GHz input is divided by two
-in a static CML divider, which gives the I and Q carriers. Two limiting LO
-buffers drive two Gilbert mixers whose currents sum in one shared load, and a
-degenerated output stage with 50 ohm pull-ups drives 100 ohm differential. A
-PTAT bias cell with power-down feeds every block. Phase and gain are trimmed
-in the baseband by two 5-bit current-steering DACs that inject a signed share
-of the Q baseband into each mixer.
+in a static CML divider, which gives the I and Q carriers. The clock followers
+take the clock straight from the input termination, and every HBT of the clock
+path is averaged over unit cells, because the duty cycle of the clock sets the
+quadrature. Two limiting LO buffers drive two Gilbert mixers whose currents
+sum in one shared load, and a degenerated output stage with 50 ohm pull-ups
+drives 100 ohm differential. A PTAT bias cell with power-down feeds every
+block. Phase and gain are trimmed in the baseband by two 5-bit
+current-steering DACs that inject a signed share of the Q baseband into each
+mixer. The LO core (divider and LO buffers) is drawn with a gdstk script and
+simulated from its extraction.
 
 ```
- LOP/LON --> clock buffer --> latch A <--> latch B (divide by two)
-                                 |I           |Q      (followers, MIM coupling)
-                              LO buffer I   LO buffer Q
-                                 |            |
- BBIP/BBIN ----------------> mixer I      mixer Q <--------- BBQP/BBQN
-                    phase trim ^   \        / ^ gain trim       |
-                 (Q into mixer I)   shared load   (Q into mixer Q)
-                                        |
-                                   output stage --> OUTP/OUTN (100 ohm)
+ LOP/LON --> termination --> clock followers --> latch A <--> latch B
+                                                   |I           |Q
+                                              LO buffer I   LO buffer Q
+                                                   |            |
+ BBIP/BBIN ---------------------------------> mixer I      mixer Q <--- BBQP/BBQN
+                              phase trim (Q) ^     \       /     ^ gain trim (Q)
+                                                  shared load
+                                                       |
+                                                  output stage --> OUTP/OUTN (100 ohm)
  PD, PH[4:0], GN[4:0] --> PTAT bias, two 5-bit trim DACs --> every block
 ```
 
@@ -89,35 +93,39 @@ a tone at fLO - fbb.
 | Folder | Content |
 |---|---|
 | circuit/ | one block a file, hand-written SPICE: bias, divider, LO buffer, core, mixer, trim DAC, output stage, top level |
-| benches/ | the sign-off benches (plain decks and Python command benches), the whole-macro stimulus, the block benches in benches/blocks/ |
+| layout/ | the gdstk script that draws the LO core (roamix_core.py) with its drawing helpers, the merge of the extracted MOS fingers (reduce.py) and the layout picture script (png.py) |
+| benches/ | the sign-off benches (plain decks and Python command benches), the whole-macro stimulus, the attribution script, the crossed-corner configuration and the block benches in benches/blocks/ |
 | roamix/ | measurement code the benches call (spice.py, measure.py, netlist.py) and the production-trim procedure (trim.py) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the npn13G2 current-density table, the design review table and the design notes |
+| signoff/ | the two sign-off configurations (roamix.toml for the macro, core.toml for the drawn core), the locked limits and the pending list |
+| doc/ | the npn13G2 current-density table, the design review table, the design notes and the layout picture |
 | tests/ | unit tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 
 ## 4. Set-up and commands
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),
-ngspice 45 with its OSDI models, Python 3 with numpy and pytest, and the
-machine's sign-off command `signoff`. `signoff` is the project's sign-off: only
-a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list, signoff/pending, which CI prints.
+ngspice 45 with its OSDI models, KLayout with its Python module in
+`$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, Python 3
+with numpy, gdstk and pytest, and the machine's sign-off command `signoff`.
+`signoff` is the project's sign-off: only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
 | `make` | checks the kit and tools, runs every block bench once at typical and the typical whole-macro bench |
-| `make test` | runs the unit tests and `signoff run signoff/roamix.toml` |
+| `make test` | runs the unit tests, draws and extracts the core, then `signoff run` on signoff/core.toml and signoff/roamix.toml |
+| `make layout` | draws the core into build/layout/roamix_core.gds |
+| `make extract` | extracts the core with `signoff extract` and merges its MOS fingers into build/extracted/roamix_core_reduced.spice, the netlist both configurations simulate |
+| `make layout_png` | redraws doc/roamix_core_layout.png |
+| `make quadseeds` | quadrature error of the extracted core over 20 mismatch seeds at typical, 10.5 GHz, one line a seed |
+| `make attribution` | splits the quadrature error of typical seed 3 (schematic) by HBT group |
+| `make crossed` | runs each block's shortest bench at the four crossed corners of benches/crossed.toml |
 | `make ft_table` | regenerates doc/ft_table.rst from ngspice runs |
 | `make stationarity` | runs the typical whole-macro bench over two consecutive windows |
 
-`.ci/run` installs what it uses, calls `make test` and prints signoff/pending.
+`.ci/run` installs what it uses, calls `make test`, prints its wall and CPU
+time and then signoff/pending.
 
 ## 5. Run time
 
-One whole-macro run at typical (bench ssb, 18.7 ns of transient at 10.5 GHz
-input) took 52 s of CPU time, measured with `signoff sim signoff/roamix.toml
-ssb --corner tt` on the commit above with nothing else running. The whole of
-`.ci/run` on that commit took 1,655 s (27.6 minutes) on 8 cores and 192
-CPU minutes, most of them in the 15 trim commands (six whole-macro runs each,
-more where a run at 85 C is started again). Each bench's time-out in
-signoff/roamix.toml is twice its longest run in a whole sign-off run.
+RUNTIME
