@@ -28,44 +28,47 @@ simulated from its extraction.
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/roamix.toml`, run by
-`.ci/run` in a fresh clone of commit be1cad2 on 2026-12-19 (8 cores), and are
-copied from the spec table that run left in build/signoff/roamix/spec. Each
-is the worst value over the row's corners, `at` points and mismatch samples.
-Every figure comes from the schematic (transistors with junction areas and
-estimated wire loads). Nothing has been drawn or extracted yet, and the
+The figures below come from `.ci/run` in a fresh clone of commit 03d8236 on
+2026-12-20 (8 cores), which ran `signoff run` on signoff/core.toml (SIGNOFF
+PASS) and on signoff/roamix.toml (SIGNOFF OPEN, model_gain only), and are
+copied from the spec tables that run left in build/signoff/*/spec. Each is
+the worst value over the row's corners, `at` points and mismatch samples. The
+LO core (divider and LO buffers) was simulated from its extracted layout in
+every row; the bias, mixers, trim DACs and output stage from their
+schematics, with junction areas and estimated wire loads. signoff prints
+"on the schematic" for a row whenever any block of it is a schematic. The
+last row is the quadrature row of the core configuration alone. The
 Verilog-A model does not exist yet.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | at least 30 dBc | 54.23 dBc | tt | met on the schematic |
-| function_corners | at least 30 dBc | 52.76 dBc | fast_hot | met on the schematic |
-| divide_by_two | at least 1.999, at most 2.001  | 1.9999 | slow_cold fin=10500000000.0 | met on the schematic |
-| quadrature_error | at most 4 deg | 0.074 deg | slow_cold fin=10500000000.0 | met on the schematic |
-| suppression_trimmed | at least 40 dBc | 48.9 dBc | tt sample 4 | met on the schematic |
-| suppression_trimmed_stretch | at least 45 dBc | 48.9 dBc | tt sample 4 | met on the schematic (stretch) |
-| suppression_ends | at least 35 dBc | none | - | not measured |
+| function_typical | at least 30 dBc | 54.48 dBc | tt | met on the schematic |
+| function_corners | at least 30 dBc | 52.39 dBc | fast_hot | met on the schematic |
+| divide_by_two | at least 1.999, at most 2.001 | 1.9998 | slow_cold fin=9500000000.0 | met on the schematic |
+| quadrature_error | at most 4 deg | 0.466 deg | fast_hot fin=10500000000.0 sample 4 | met on the schematic |
+| suppression_trimmed | at least 40 dBc | 49.31 dBc | tt sample 5 | met on the schematic |
+| suppression_trimmed_stretch | at least 45 dBc | 49.31 dBc | tt sample 5 | met on the schematic (stretch) |
+| suppression_ends | at least 35 dBc | 43.28 dBc | slow_cold sample 1 | met on the schematic |
 | trim_phase_span | at least 5 deg | 6.277 deg | slow_cold | met on the schematic |
 | trim_gain_span | at least 1 dB | 1.0879 dB | slow_cold | met on the schematic |
-| compression | at most 1 dB | 0.724 dB | slow_cold | met on the schematic |
-| wakeup | at most 50 ns | 45.517 ns | slow_cold temp=-20 | met on the schematic |
-| supply_current | at most 36 mA | 26.621 mA | tt | met on the schematic |
-| powerdown_current | at most 5 uA | 0.22843 uA | fast_hot | met on the schematic |
-| hbt_vce | at most 1.5 V | 1.4772 V | fast_hot temp=85 | met on the schematic |
+| compression | at most 1 dB | 0.605 dB | slow_cold | met on the schematic |
+| wakeup | at most 50 ns | 19.396 ns | slow_cold temp=-20 | met on the schematic |
+| supply_current | at most 36 mA | 31.925 mA | tt | met on the schematic |
+| powerdown_current | at most 5 uA | 0.34632 uA | fast_hot | met on the schematic |
+| hbt_vce | at most 1.5 V | 1.293 V | fast_hot temp=-20 | met on the schematic |
 | floating_base | at most 10 Mohm | 0.10943 Mohm | slow_cold | met on the schematic |
-| bias_startup | at least 0.95, at most 1.05  | 1 | tt | met on the schematic |
-| bias_stability | at least 45 deg | 97.617 deg | slow_cold | met |
+| bias_startup | at least 0.95, at most 1.05 | 1 | tt | met on the schematic |
+| bias_stability | at least 45 deg | 96.602 deg | slow_cold | met |
 | model_gain | at most 1 dB | none | - | not measured |
+| quadrature_error (core) | at most 4 deg | 0.466 deg | fast_hot fin=10500000000.0 sample 4 | met |
 
-suppression_ends gave a figure on 12 of its 15 runs, from 26.98 dBc
-(slow_cold, sample 4) to 55.77 dBc. The other three trim runs, at the fast_hot
-corner, found no operating point at an 85 C end. Both this row and model_gain
-stand in signoff/pending.
-
-At typical the untrimmed suppression at mid codes was 54.23 dBc without
-mismatch and 25.23 to 38.17 dBc over the five mismatch samples, and 48.90 to
-56.89 dBc after trim. The wanted tone was 135 mV peak into 100 ohm (about
--10.4 dBm) at 0.15 V peak baseband.
+At typical the untrimmed suppression at mid codes was 37.1 to 41.2 dBc over
+the five mismatch samples and 49.31 to 71.51 dBc after trim. The wanted tone
+was 138.5 mV peak into 100 ohm (about -10.2 dBm) at 0.15 V peak baseband.
+DRC found no violation in the drawn core, LVS matched 127 devices and 11
+ports, and the core measures 63,297 um2 (doc/roamix_core_layout.png).
+Fault q_carrier_swap failed function_typical and fault q_route_long failed
+the core's quadrature_error, as planted.
 
 ## 2. Pins
 
@@ -128,4 +131,14 @@ time and then signoff/pending.
 
 ## 5. Run time
 
-RUNTIME
+One whole-macro run at typical (bench ssb, 10.4 ns of transient at 10.5 GHz
+input, extracted core) took 44.2 s of CPU time, measured with `signoff sim
+signoff/roamix.toml ssb --corner tt -j 1` on commit 03d8236 with nothing
+else running. The whole of `.ci/run` on that commit took 1,314 s (21.9
+minutes) on 8 cores and 159.7 CPU minutes (9,483 s user and 97 s system,
+from `/usr/bin/time` around it). That misses the budget of 150 CPU minutes
+for all of CI, and the aim of 120. Most of it is the 15 trim commands (about
+6 CPU minutes each: the code-step sweep and six whole-macro runs of one
+baseband period) and the six wake-up runs (about 4 CPU minutes each). Each
+bench's time-out in the configurations is twice its longest run in a whole
+sign-off run.
