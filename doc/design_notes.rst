@@ -438,21 +438,21 @@ samples at typical read 5.85 and 6.30 deg.
 
 ``make crossed`` ran each block's shortest bench once at four crossings of the
 operating ranges that the locked corners do not hold (benches/crossed.toml,
-extracted core, no mismatch), on the tree of commit dacea19, whose clock
-followers had four units a side. Every row these benches feed was met, so no
-case was added to a configuration.
+extracted core, no mismatch), in the CI clone of commit 03d8236. Every row
+these benches feed was met, so no case was added to a configuration.
 
 ==============================  ==============  ==============  ================  ================
 Figure                          ss, 2.625 V,    ff, 2.375 V,    ss active, ff     ff active, ss
                                 -20 C           85 C            passive, 27 C     passive, 27 C
 ==============================  ==============  ==============  ================  ================
-suppression, codes 16 (dBc)     57.47           52.98           59.71             51.55
-supply current (mA)             25.02           33.80           32.46             31.66
+suppression, codes 16 (dBc)     58.03           53.13           60.00             51.77
+supply current (mA)             25.05           33.84           32.50             31.70
 division ratio, 9.5 GHz         1.9998          2.0000          2.0000            1.9999
-quadrature error (deg)          0.053           0.017           0.016             0.032
+quadrature error, 10.5 GHz      0.048           0.016           0.015             0.031
+(deg)
 phase span (deg)                6.43            5.92            6.14              7.04
 gain span (dB)                  1.110           1.114           1.086             1.270
-power-down current (uA)         0.316           0.346           0.308             0.296
+power-down current (uA)         0.361           0.316           0.281             0.338
 bias start-up ratio             1               1               1                 1
 bias loop phase margin (deg)    102.1           90.4            97.5              104.3
 ==============================  ==============  ==============  ================  ================
