@@ -8,7 +8,7 @@ BLOCKS   := $(wildcard benches/blocks/*.sp)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all kit blocks ssb ft_table stationarity layout test unit signoff clean
+.PHONY: all kit blocks ssb quadseeds attribution ft_table stationarity layout layout_png extract crossed test unit signoff clean
 
 all: kit blocks ssb
 
