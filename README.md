@@ -28,8 +28,8 @@ simulated from its extraction.
 
 ## 1. Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 03d8236 on
-2026-12-20 (8 cores), which ran `signoff run` on signoff/core.toml (SIGNOFF
+The figures below come from `.ci/run` in a fresh clone of commit 6a88391 on
+2026-12-20 (8 cores; an earlier run on 03d8236 gave the same figures), which ran `signoff run` on signoff/core.toml (SIGNOFF
 PASS) and on signoff/roamix.toml (SIGNOFF OPEN, model_gain only), and are
 copied from the spec tables that run left in build/signoff/*/spec. Each is
 the worst value over the row's corners, `at` points and mismatch samples. The
@@ -134,11 +134,14 @@ time and then signoff/pending.
 One whole-macro run at typical (bench ssb, 10.4 ns of transient at 10.5 GHz
 input, extracted core) took 44.2 s of CPU time, measured with `signoff sim
 signoff/roamix.toml ssb --corner tt -j 1` on commit 03d8236 with nothing
-else running. The whole of `.ci/run` on that commit took 1,314 s (21.9
-minutes) on 8 cores and 159.7 CPU minutes (9,483 s user and 97 s system,
-from `/usr/bin/time` around it). That misses the budget of 150 CPU minutes
-for all of CI, and the aim of 120. Most of it is the 15 trim commands (about
-6 CPU minutes each: the code-step sweep and six whole-macro runs of one
+else running. The whole of `.ci/run` on commit 6a88391 took 1,149 s (19.2
+minutes) on 8 cores and 138.6 CPU minutes (8,229 s user and 88 s system,
+from `/usr/bin/time` around it), inside the budget of 150 CPU minutes for
+all of CI but over the aim of 120. The same CI on commit 03d8236, whose
+benches are the same, took 159.7 CPU minutes (9,483 s user and 97 s
+system), so the CPU time of one run varies by about 15 % on this machine and
+the margin to 150 is not secure. Most of it is the 15 trim commands (about 6
+CPU minutes each: the code-step sweep and six whole-macro runs of one
 baseband period) and the six wake-up runs (about 4 CPU minutes each). Each
 bench's time-out in the configurations is twice its longest run in a whole
 sign-off run.
