@@ -8,14 +8,14 @@ BLOCKS   := $(wildcard benches/blocks/*.sp)
 
 export PDK := ihp-sg13g2
 
-.PHONY: all kit blocks ssb quadseeds attribution ft_table stationarity layout layout_png extract crossed test unit signoff clean
+.PHONY: all kit blocks ssb model records record_model record_power record_map record_yield quadseeds attribution ft_table stationarity layout layout_png extract crossed figures test unit signoff clean
 
 all: kit blocks ssb
 
 # kit and tools
 kit:
 	@test -d $(KIT)/libs.tech/ngspice/models || { echo "no IHP SG13G2 kit under $(KIT)"; exit 1; }
-	@for tool in ngspice signoff $(PYTHON); do \
+	@for tool in ngspice openvaf signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # one run of each block bench at typical
@@ -43,6 +43,30 @@ quadseeds: kit extract
 attribution: kit
 	signoff sim signoff/roamix.toml divide --schematic --corner tt --samples 3 --at fin=10.5e9 --out build/attribution
 	cd benches && $(PYTHON) attribute.py ../build/attribution/spec/divide/tt_fin_10500000000.0_sample_3 ../build/attribution/groups
+
+# Verilog-A model, compiled for ngspice
+model: build/model/roamix.osdi
+
+build/model/roamix.osdi: model/roamix.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# records on the model, outside CI (write doc/records/*.txt)
+RECORDS := build/records
+records: record_power record_map record_yield
+
+record_model: kit extract model
+	signoff sim signoff/roamix.toml model -j 3 --out $(RECORDS)/model
+
+record_power: record_model
+	$(PYTHON) benches/records.py power $(RECORDS) doc/records/power_sweep.txt
+
+record_map: record_model
+	$(PYTHON) benches/records.py map $(RECORDS) doc/records/trim_map.txt
+
+record_yield: record_model
+	signoff sim signoff/roamix.toml trim --corner tt --samples 1 -j 1 --out $(RECORDS)/trim
+	$(PYTHON) benches/records.py yield $(RECORDS) doc/records/trim_yield.txt
 
 # current-density table of npn13G2 (writes doc/ft_table.rst)
 ft_table: kit
@@ -77,12 +101,20 @@ crossed: kit extract
 	  grep -E '^row' build/crossed/$$corner.log || { tail -5 build/crossed/$$corner.log; exit 1; }; \
 	done
 
+# datasheet figures from their own runs (writes doc/figures/*.png)
+FIGURES := build/figures
+figures: kit extract
+	signoff sim signoff/roamix.toml ssb --corner tt -j 1 --out $(FIGURES)/ssb
+	signoff sim signoff/roamix.toml wakeup --corner tt -j 2 --out $(FIGURES)/wakeup
+	signoff sim signoff/roamix.toml divide --corner tt --samples 20 --at fin=10.5e9 -j 2 --out $(FIGURES)/quadseeds
+	$(PYTHON) benches/figures.py $(FIGURES)
+
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: kit extract
+signoff: kit extract model
 	signoff run signoff/core.toml
 	signoff run signoff/roamix.toml
 

@@ -112,3 +112,55 @@ def dummy_nodesets(devices):
                        if device.nodes[0] == device.nodes[1] == "vcc"
                        and users[device.nodes[2]] == 1})
     return [f".nodeset v({net})={{vdd-0.5}}" for net in emitters]
+
+
+# -----------------------------------------------------------------------------
+# Verilog-A model
+# -----------------------------------------------------------------------------
+
+OSDI = os.path.join(ROOT, "build", "model", "roamix.osdi")
+
+MODEL_DECK = """roamix Verilog-A model, {title}
+.param vdd={vdd:g} fclk={fclk:g} fbb={fbb:g} abb={abb:g} ph={ph} gn={gn}
+.model roamix_va roamix {parameters}
+Vpd   pd   0 0
+{stimulus}
+.control
+pre_osdi {osdi}
+save v(outp) v(outn)
+tran 1p {stop:.5g} 0 {step}
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata {wave} vout
+.endc
+.end
+"""
+
+
+def model_stimulus():
+    """The whole-macro stimulus with the model in place of the transistors."""
+    # the operating-point hints after the load are the transistors' own
+    lines = stimulus().splitlines()
+    loads = [i for i, line in enumerate(lines) if line.startswith("Rload ")]
+    if len(loads) != 1:
+        raise RuntimeError(f"{STIMULUS}: expected one Rload line")
+    text = "\n".join(lines[:loads[0] + 1]) + "\n"
+    if text.count("Xdut ") != 1 or text.count("outp outn roamix\n") != 1:
+        raise RuntimeError(f"{STIMULUS}: no single Xdut roamix instance to replace")
+    return text.replace("Xdut ", "Ndut ").replace("outp outn roamix\n", "outp outn roamix_va\n")
+
+
+def model_deck(folder, name, parameters, vdd, abb, ph, gn, stop, step="2p",
+               fclk=10.5e9, fbb=120e6):
+    """Write a model deck in folder; its wave file is name with .txt."""
+    if not os.path.isfile(OSDI):
+        raise RuntimeError(f"{OSDI}: the compiled model is missing (make model)")
+    text = MODEL_DECK.format(
+        title=f"abb {abb:g} V, codes {ph} {gn}", vdd=vdd, fclk=fclk, fbb=fbb, abb=abb,
+        ph=ph, gn=gn, stimulus=model_stimulus(), osdi=OSDI, stop=stop, step=step,
+        parameters=" ".join(f"{key}={value:.6g}" for key, value in parameters.items()),
+        wave=f"{name}.txt")
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    return f"{name}.sp"

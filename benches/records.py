@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+# =============================================================================
+# records.py : long sweeps on the Verilog-A model
+# =============================================================================
+"""usage: records.py power|map|yield RUNS OUTPUT
+
+RUNS holds the model bench's runs in RUNS/model (signoff sim ... model) and,
+for the yield, the trim bench's run in RUNS/trim; OUTPUT is the record."""
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+from common import ROOT, model_deck, stimulus, thermal_nodesets
+
+from roamix.measure import dbm_from_peak, sideband_fit
+from roamix.model import op1db, read_parameters
+from roamix.spice import read_measures, read_wrdata, run_ngspice
+from roamix.trim import codes, imbalance
+
+CORNERS    = ["tt", "slow_cold", "fast_hot"]
+VDD        = {"tt": 2.5, "slow_cold": 2.375, "fast_hot": 2.625}
+PARAMETERS = ["flo", "gain", "vsat", "smooth", "gimb_db", "phimb_deg",
+              "phase_step_deg", "gain_step_db"]
+F_LO       = 5.25e9
+F_BB       = 120e6
+T_START    = 2e-9
+T_STOP     = T_START + 1 / F_BB + 50e-12
+WORKERS    = int(os.environ.get("RECORD_JOBS", "4"))
+
+DRIVES     = np.geomspace(0.005, 0.6, 25)
+POWER_CHECK = 0.25
+MAP_CHECK  = (24, 8)
+TRIALS     = 1000
+SEED       = 20261220
+PHASE_MAX  = 4.0
+GAIN_MAX   = 1.0
+PASS_DBC   = 40.0
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def parameters(runs, corner):
+    log = os.path.join(runs, "model", "spec", "model", corner, "command.log")
+    with open(log) as handle:
+        return read_parameters(handle.read(), PARAMETERS)
+
+
+def source(runs, corner):
+    return (f"signoff sim signoff/roamix.toml model --corner {corner} "
+            f"(log {os.path.relpath(os.path.join(runs, 'model', 'spec', 'model', corner), ROOT)})")
+
+
+class Model:
+    """Model runs in one folder, several at a time, one thread each."""
+
+    def __init__(self, folder, params, vdd):
+        self.folder = folder
+        self.params = dict(params)
+        self.vdd = vdd
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+
+    def one(self, job):
+        name, abb, ph, gn, extra = job
+        deck = model_deck(self.folder, name, {**self.params, **extra}, self.vdd, abb, ph, gn,
+                          T_STOP)
+        run_ngspice(deck, self.folder, timeout_s=120)
+        data = read_wrdata(os.path.join(self.folder, f"{name}.txt"), ["vout"])
+        os.remove(os.path.join(self.folder, f"{name}.txt"))
+        _, wanted, image = sideband_fit(data["time"], data["vout"], F_LO, F_BB, T_START)
+        return wanted, image
+
+    def many(self, jobs):
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            return list(pool.map(self.one, jobs))
+
+
+def transistor_run(runs, name, abb, ph, gn):
+    """Whole macro on the model bench's tt header and cells (extracted core)."""
+    folder = os.path.join(runs, "model", "spec", "model", "tt")
+    macro = stimulus()
+    body = "\n".join([
+        f"roamix whole macro, abb {abb:g} V, codes {ph} {gn}",
+        f".include {os.path.join(folder, 'header.spice')}",
+        f".include {os.path.join(folder, 'cells.spice')}",
+        f".include {os.path.join(ROOT, 'circuit', 'roamix.spice')}",
+        f".param fclk=10.5e9 fbb={F_BB:g} abb={abb:g} ph={ph} gn={gn}",
+        "Vpd pd 0 0", macro, thermal_nodesets(os.path.join(folder, "cells.spice"), macro),
+        ".control", "save v(outp) v(outn)", f"tran 1p {T_STOP:.5g} 0 2p",
+        "let vout = v(outp) - v(outn)", "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {name}.txt vout", ".endc", ".end"])
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(body + "\n")
+    run_ngspice(f"{name}.sp", folder, timeout_s=1200)
+    data = read_wrdata(os.path.join(folder, f"{name}.txt"), ["vout"])
+    _, wanted, image = sideband_fit(data["time"], data["vout"], F_LO, F_BB, T_START)
+    return wanted, image
+
+
+def suppression(wanted, image):
+    return 20 * math.log10(abs(wanted) / abs(image))
+
+
+def head(title, command, lines):
+    return "\n".join([f"# {title}", f"# command: {command}",
+                      "# made by benches/records.py on the Verilog-A model model/roamix.va"]
+                     + [f"# {line}" for line in lines]) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Records
+# -----------------------------------------------------------------------------
+
+def power(runs, output):
+    rows, summary, failures = [], [], []
+    for corner in CORNERS:
+        params = parameters(runs, corner)
+        model = Model(os.path.join(runs, "power", corner), params, VDD[corner])
+        results = model.many([(f"p{i}", abb, 16, 16, {}) for i, abb in enumerate(DRIVES)])
+        levels = [dbm_from_peak(abs(wanted)) for wanted, _ in results]
+        input_db = [20 * math.log10(2 * abb) for abb in DRIVES]
+        for abb, level, db in zip(DRIVES, levels, input_db):
+            rows.append(f"{corner:10s} {abb:8.4f} {level:9.3f} {level - db:8.3f}")
+        try:
+            point = op1db(levels, input_db)
+            summary.append(f"op1db {corner}: {point:.2f} dBm ({source(runs, corner)})")
+        except ValueError as problem:
+            failures.append(f"op1db {corner}: FAIL, {problem}")
+
+    # one transistor point at tt, beyond the signal-path runs' largest drive
+    params = parameters(runs, "tt")
+    check = POWER_CHECK
+    model = Model(os.path.join(runs, "power", "check"), params, VDD["tt"])
+    model_level = dbm_from_peak(abs(model.many([("check", check, 16, 16, {})])[0][0]))
+    wanted, _ = transistor_run(runs, "power_check", check, 16, 16)
+    transistor_level = dbm_from_peak(abs(wanted))
+    summary.append(f"transistor check at tt, abb {check} V, codes 16 16: model "
+                   f"{model_level:.3f} dBm, transistors {transistor_level:.3f} dBm (whole macro, "
+                   f"extracted core), difference {model_level - transistor_level:+.3f} dB")
+
+    text = head("Output power sweep with OP1dB, model, every corner", "make record_power",
+                ["abb is the peak baseband drive per pin, so the differential drive is 2 abb;",
+                 "output is the wanted sideband into 100 ohm differential, codes 16 16"]
+                + summary + failures)
+    text += "corner       abb_v  out_dbm  gain_db\n" + "\n".join(rows) + "\n"
+    with open(output, "w") as handle:
+        handle.write(text)
+    print("\n".join(summary + failures))
+    return 1 if failures else 0
+
+
+def trim_map(runs, output):
+    params = parameters(runs, "tt")
+    model = Model(os.path.join(runs, "map"), params, VDD["tt"])
+    jobs = [(f"m{ph}_{gn}", 0.075, ph, gn, {}) for ph in range(32) for gn in range(32)]
+    results = model.many(jobs)
+    grid = np.array([suppression(wanted, image) for wanted, image in results]).reshape(32, 32)
+    best = np.unravel_index(np.argmax(grid), grid.shape)
+
+    ph, gn = MAP_CHECK
+    transistor = suppression(*transistor_run(runs, "map_check", 0.075, ph, gn))
+    summary = [f"parameters: {source(runs, 'tt')}",
+               f"best {grid[best]:.2f} dBc at phase code {best[0]}, gain code {best[1]}; "
+               f"at codes 16 16 {grid[16, 16]:.2f} dBc",
+               f"transistor check at codes {ph} {gn}: model {grid[ph, gn]:.2f} dBc, "
+               f"transistors {transistor:.2f} dBc (whole macro, tt, extracted core), "
+               f"difference {grid[ph, gn] - transistor:+.2f} dB"]
+    text = head("Trim map of sideband suppression, model, tt, abb 0.075 V", "make record_map",
+                summary)
+    text += "phase_code gain_code suppression_dbc\n"
+    text += "\n".join(f"{p:10d} {g:9d} {grid[p, g]:15.2f}" for p in range(32) for g in range(32))
+    with open(output, "w") as handle:
+        handle.write(text + "\n")
+    print("\n".join(summary))
+    return 0
+
+
+def trim_yield(runs, output):
+    params = parameters(runs, "tt")
+    step_phase = np.radians(params["phase_step_deg"]) * (np.arange(32) - 15.5)
+    step_gain = params["gain_step_db"] * (np.arange(32) - 15.5)
+    generator = np.random.default_rng(SEED)
+    phases = generator.uniform(-PHASE_MAX, PHASE_MAX, TRIALS)
+    gains = generator.uniform(-GAIN_MAX, GAIN_MAX, TRIALS)
+    model = Model(os.path.join(runs, "yield"), params, VDD["tt"])
+
+    def imbalance_of(i):
+        return {"phimb_deg": phases[i], "gimb_db": gains[i]}
+
+    untrimmed = model.many([(f"u{i}", 0.075, 16, 16, imbalance_of(i)) for i in range(TRIALS)])
+    chosen, rows, failures = {}, [], []
+    for i, (wanted, image) in enumerate(untrimmed):
+        # the model has no baseband delay, so the procedure's baseband phase is zero
+        g, phi = imbalance(wanted, image, 0.0)
+        try:
+            chosen[i] = codes(g, phi, step_phase, step_gain, measured_at=(16, 16))
+        except ValueError as problem:
+            failures.append(f"trial {i}: FAIL, {problem}")
+    trimmed = dict(zip(chosen, model.many(
+        [(f"t{i}", 0.075, result.phase_code, result.gain_code, imbalance_of(i))
+         for i, result in chosen.items()])))
+
+    values = []
+    for i in range(TRIALS):
+        before = suppression(*untrimmed[i])
+        if i in chosen:
+            after = suppression(*trimmed[i])
+            values.append(after)
+            rows.append(f"{i:5d} {phases[i]:+8.3f} {gains[i]:+8.3f} {before:10.2f} "
+                        f"{chosen[i].phase_code:5d} {chosen[i].gain_code:5d} {after:10.2f}")
+        else:
+            rows.append(f"{i:5d} {phases[i]:+8.3f} {gains[i]:+8.3f} {before:10.2f}  none  none"
+                        "       fail")
+    values = np.array(values)
+    passed = int(np.sum(values >= PASS_DBC))
+
+    # one transistor point: the trim bench's sample 1 at tt, and the model at its imbalance
+    log = os.path.join(runs, "trim", "spec", "trim", "tt_sample_1", "command.log")
+    with open(log) as handle:
+        bench = read_measures(handle.read(), ["untrimmed_gain_db", "untrimmed_phase_deg",
+                                              "trimmed_dbc"])
+    extra = {"gimb_db": bench["untrimmed_gain_db"], "phimb_deg": bench["untrimmed_phase_deg"]}
+    wanted, image = model.one(("check_u", 0.075, 16, 16, extra))
+    g, phi = imbalance(wanted, image, 0.0)
+    result = codes(g, phi, step_phase, step_gain, measured_at=(16, 16))
+    check = suppression(*model.one(("check_t", 0.075, result.phase_code, result.gain_code, extra)))
+
+    summary = [f"parameters: {source(runs, 'tt')}; seed {SEED}",
+               f"{TRIALS} imbalances uniform within +-{PHASE_MAX} deg and +-{GAIN_MAX} dB, "
+               "one trim step each (untrimmed run, procedure, trimmed run)",
+               f"yield {passed} of {TRIALS} at {PASS_DBC:g} dBc or more; "
+               f"{len(failures)} trials gave no codes",
+               f"trimmed suppression: least {values.min():.2f}, median {np.median(values):.2f}, "
+               f"greatest {values.max():.2f} dBc",
+               f"transistor check: trim bench tt sample 1 (signoff sim signoff/roamix.toml trim "
+               f"--corner tt --samples 1) untrimmed {bench['untrimmed_gain_db']:+.3f} dB, "
+               f"{bench['untrimmed_phase_deg']:+.3f} deg, trimmed {bench['trimmed_dbc']:.2f} dBc; "
+               f"model at that imbalance trimmed {check:.2f} dBc (codes {result.phase_code} "
+               f"{result.gain_code}), difference {check - bench['trimmed_dbc']:+.2f} dB"]
+    text = head("Trim yield over random imbalances, model, tt", "make record_yield",
+                summary + failures)
+    text += "trial phase_deg  gain_db untrim_dbc    ph    gn   trim_dbc\n" + "\n".join(rows)
+    with open(output, "w") as handle:
+        handle.write(text + "\n")
+    print("\n".join(summary))
+    return 0
+
+
+def main(argv):
+    records = {"power": power, "map": trim_map, "yield": trim_yield}
+    if len(argv) != 4 or argv[1] not in records:
+        print(__doc__)
+        return 2
+    return records[argv[1]](os.path.abspath(argv[2]), os.path.abspath(argv[3]))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
