@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+# =============================================================================
+# figures.py : datasheet figures from named signoff runs
+# =============================================================================
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from roamix.measure import cycle_envelope, dbm_from_peak, tone_fit  # noqa: E402
+from roamix.spice import read_measures, read_raw, read_wrdata  # noqa: E402
+
+FIGURE_DIR    = ROOT / "doc" / "figures"
+SIZE_IN       = (8.0, 4.8)
+DPI           = 100
+MAX_BYTES     = 120_000
+
+F_LO          = 5.25e9
+F_BB          = 120e6
+F_WANTED      = F_LO - F_BB
+
+# spectrum window
+T_WINDOW      = 2e-9
+F_SPAN        = 20e9
+FLOOR_DBM     = -100.0
+
+# tone fit, as the ssb bench sets it
+FIT_HARMONICS = (1, 3, 7)
+FIT_OFFSETS   = range(-4, 5)
+
+# wake-up timing, as benches/wakeup.py sets it
+T_RELEASE     = 2.05e-9
+T_ENTRY       = 42.1e-9
+FINAL_SPAN    = 10e-9
+TOL_DB        = 1.0
+
+# quadrature seeds
+QUAD_AT       = "10.5e9"
+QUAD_FIN      = float(QUAD_AT)
+QUAD_LIMIT    = 4.0
+
+
+# -----------------------------------------------------------------------------
+# Computation
+# -----------------------------------------------------------------------------
+
+def relative_db(t_mid, amplitude, start, stop):
+    """Envelope in dB against its mean from start to stop, and that mean."""
+    t_mid = np.asarray(t_mid, dtype=float)
+    amplitude = np.asarray(amplitude, dtype=float)
+    if t_mid.ndim != 1 or t_mid.shape != amplitude.shape or t_mid.size == 0:
+        raise ValueError("envelope times and amplitudes must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(t_mid)) and np.all(np.isfinite(amplitude))):
+        raise ValueError("the envelope holds a value that is not finite")
+    if np.any(amplitude < 0):
+        raise ValueError("the envelope holds a negative amplitude")
+    span = (t_mid >= start) & (t_mid < stop)
+    if span.sum() < 2:
+        raise ValueError(f"fewer than 2 envelope points from {start:.4e} to {stop:.4e} s")
+    final = amplitude[span].mean()
+    if not final > 0:
+        raise ValueError("no output in the final span")
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(amplitude / final), float(final)
+
+
+def seed_summary(errors):
+    """Return (rms, worst) of signed errors, worst being the one of largest magnitude."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a non-empty 1-D array of finite values")
+    worst = errors[np.argmax(np.abs(errors))]
+    return float(np.sqrt(np.mean(errors ** 2))), float(worst)
+
+
+# -----------------------------------------------------------------------------
+# Run records
+# -----------------------------------------------------------------------------
+
+def run_folder(out, bench, run):
+    folder = Path(out) / "spec" / bench / run
+    if not folder.is_dir():
+        raise FileNotFoundError(f"{folder}: run folder not found")
+    return folder
+
+
+def netlist_kind(folder):
+    """How the blocks of a run were simulated, from the banner lines of cells.spice."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: not found, so the netlist of the run is unknown")
+    blocks = {}
+    for line in path.read_text().splitlines():
+        found = re.fullmatch(r"\*\s+(roamix_\w+)(,\s*extracted.*)?\s*", line)
+        if found and found.group(1) not in blocks:
+            blocks[found.group(1)] = bool(found.group(2))
+    if not blocks:
+        raise ValueError(f"{path}: no block banner lines")
+    extracted = sorted(name for name, flag in blocks.items() if flag)
+    if extracted == ["roamix_core"]:
+        return "extracted core, other blocks schematic"
+    if not extracted:
+        return "every block schematic"
+    return "extracted " + ", ".join(extracted) + ", other blocks schematic"
+
+
+def commit_label():
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RuntimeError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+        return result.stdout
+
+    label = "commit " + git("rev-parse", "--short", "HEAD").strip()
+    if git("status", "--porcelain").strip():
+        label += " + changes"
+    return label
+
+
+def caption(command, corner, netlist, commit):
+    return f"{command}\ncorner {corner}, {netlist}, {commit}"
+
+
+def log_value(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: log not found")
+    return read_measures(path.read_text(errors="replace"), [name])[name]
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+# matplotlib is loaded on first use to keep the unit tests quick
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+    return matplotlib.pyplot
+
+
+def new_figure():
+    return pyplot().subplots(figsize=SIZE_IN, dpi=DPI)
+
+
+def save(figure, text, path):
+    figure.text(0.01, 0.01, text, fontsize=7, family="monospace", va="bottom")
+    figure.tight_layout(rect=(0, 0.01 + 0.026 * (text.count("\n") + 1), 1, 1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=DPI)
+    pyplot().close(figure)
+    size = path.stat().st_size
+    if size > MAX_BYTES:
+        raise RuntimeError(f"{path}: {size} bytes, over {MAX_BYTES}")
+    return path
+
+
+def spectrum_figure(out, commit, path):
+    folder = run_folder(out, "ssb", "tt")
+    wave = read_wrdata(folder / "ssb_out.txt", ["vout"])
+    suppression = log_value(folder / "post.log", "suppression_dbc")
+
+    # The LO is 43.75 baseband periods, so a plain transform of one period
+    # leaks the wanted tone's negative-frequency half about -49 dBc into
+    # every bin near the carrier. The tones are fitted jointly instead, as
+    # the ssb bench does.
+    tones = [(n, k) for n in FIT_HARMONICS for k in FIT_OFFSETS]
+    fit_frequency = np.array([n * F_LO + k * F_BB for n, k in tones])
+    _, phasors = tone_fit(wave["time"], wave["vout"], fit_frequency, T_WINDOW, 1 / F_BB)
+    fit = {tone: dbm_from_peak(abs(value)) for tone, value in zip(tones, phasors)}
+    fit_suppression = fit[(1, -1)] - fit[(1, 1)]
+    if abs(fit_suppression - suppression) > 0.01:
+        raise RuntimeError(f"tone fit gives {fit_suppression:.2f} dBc where the bench "
+                           f"printed {suppression:.2f} dBc")
+
+    figure, axes = new_figure()
+    shown = fit_frequency <= F_SPAN
+    levels = np.maximum(np.array(list(fit.values())), FLOOR_DBM)
+    axes.vlines(fit_frequency[shown] / 1e9, FLOOR_DBM, levels[shown], color="tab:blue",
+                linewidth=1.0)
+    axes.plot(fit_frequency[shown] / 1e9, levels[shown], "o", color="tab:blue", markersize=3)
+
+    marks = [("wanted", (1, -1), (15, 5)), ("LO", (1, 0), (30, 20)),
+             ("image", (1, 1), (40, -25))]
+    for label, tone, offset in marks:
+        frequency = fit_frequency[tones.index(tone)]
+        axes.annotate(f"{label} {frequency / 1e9:.2f} GHz, {fit[tone]:.1f} dBm",
+                      (frequency / 1e9, fit[tone]), xytext=offset, textcoords="offset points",
+                      fontsize=8, bbox={"boxstyle": "round", "facecolor": "white",
+                                        "edgecolor": "none"},
+                      arrowprops={"arrowstyle": "-", "linewidth": 0.6})
+
+    axes.set_xlim(0, F_SPAN / 1e9)
+    axes.set_ylim(FLOOR_DBM, 10)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("dBm into 100 ohm differential")
+    axes.set_title(f"Output spectrum at typical, image {fit[(1, 1)] - fit[(1, -1)]:.1f} dBc, "
+                   f"LO {fit[(1, 0)] - fit[(1, -1)]:.1f} dBc", fontsize=10)
+    axes.grid(alpha=0.3)
+    command = f"signoff sim signoff/roamix.toml ssb --corner tt -j 1 --out {out}"
+    text = caption(command, "tt", netlist_kind(folder), commit)
+    text += ("\none baseband period from 2 ns, tones at (1, 3, 7) x 5.25 GHz + k x 120 MHz fitted "
+             f"jointly (k = -4 to 4), {suppression:.2f} dBc")
+    return save(figure, text, path)
+
+
+def wakeup_figure(out, commit, path):
+    traces = []
+    netlists = set()
+    for temp in ("-20", "85"):
+        folder = run_folder(out, "wakeup", f"tt_temp_{temp}")
+        netlists.add(netlist_kind(folder))
+        wake_ns = log_value(folder / "command.log", "wake_ns")
+        wave = read_raw(folder / "wakeup.raw")
+        if not {"time", "v(outp)", "v(outn)"} <= wave.keys():
+            raise ValueError(f"{folder}/wakeup.raw: no time, v(outp) or v(outn)")
+        vout = wave["v(outp)"] - wave["v(outn)"]
+        t_mid, amplitude = cycle_envelope(wave["time"], vout, F_WANTED, T_RELEASE, T_ENTRY)
+        level, final = relative_db(t_mid, amplitude, T_ENTRY - FINAL_SPAN, T_ENTRY)
+        traces.append((temp, t_mid, level, final, wake_ns))
+    if len(netlists) != 1:
+        raise ValueError(f"the wake-up runs differ in netlist: {sorted(netlists)}")
+
+    figure, axes = new_figure()
+    for (temp, t_mid, level, final, wake_ns), color in zip(traces, ("tab:blue", "tab:red")):
+        axes.plot(t_mid * 1e9, level, color=color, linewidth=1,
+                  label=f"{temp} C, final {final * 1e3:.0f} mV peak, wake {wake_ns:.1f} ns")
+        axes.axvline(T_RELEASE * 1e9 + wake_ns, color=color, linestyle=":", linewidth=1)
+    axes.axhline(-TOL_DB, color="black", linestyle="--", linewidth=0.8, label="-1 dB")
+    axes.axvline(T_RELEASE * 1e9, color="gray", linewidth=0.8)
+    axes.annotate("PD release 2.05 ns", (T_RELEASE * 1e9, -38), xytext=(4, 0),
+                  textcoords="offset points", fontsize=8)
+    axes.set_xlim(0, T_ENTRY * 1e9)
+    axes.set_ylim(-40, 3)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("wanted tone against final level (dB)")
+    axes.set_title("Wake-up envelope at typical, one value per carrier period", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="lower right", fontsize=8)
+    command = f"signoff sim signoff/roamix.toml wakeup --corner tt -j 2 --out {out}"
+    text = caption(command, "tt at -20 and 85 C", netlists.pop(), commit)
+    text += "\nwake time as the bench prints it (dotted), final level the mean of 32.1 to 42.1 ns"
+    return save(figure, text, path)
+
+
+def quadrature_figure(out, commit, path):
+    bench = Path(out) / "spec" / "divide"
+    pattern = re.compile(rf"tt_fin_{re.escape(repr(QUAD_FIN))}_sample_(\d+)")
+    samples = sorted((int(found.group(1)), entry) for entry in bench.glob("*")
+                     if (found := pattern.fullmatch(entry.name)))
+    if not samples:
+        raise FileNotFoundError(f"{bench}: no mismatch runs at fin={QUAD_FIN!r}")
+    seeds = [seed for seed, _ in samples]
+    if seeds != list(range(1, len(seeds) + 1)):
+        raise ValueError(f"{bench}: samples {seeds} are not 1 to {len(seeds)}")
+    errors = np.array([log_value(folder / "post.log", "q_lag_deg") - 90 for _, folder in samples])
+    netlists = {netlist_kind(folder) for _, folder in samples}
+    if len(netlists) != 1:
+        raise ValueError(f"the divide runs differ in netlist: {sorted(netlists)}")
+    rms, worst = seed_summary(errors)
+
+    figure, axes = new_figure()
+    colors = ["tab:red" if abs(error) > QUAD_LIMIT else "tab:blue" for error in errors]
+    axes.bar(seeds, errors, color=colors, width=0.7)
+    for limit in (QUAD_LIMIT, -QUAD_LIMIT):
+        axes.axhline(limit, color="black", linestyle="--", linewidth=0.8)
+    axes.axhline(0, color="gray", linewidth=0.6)
+    axes.set_xticks(seeds)
+    axes.set_xlim(0.3, len(seeds) + 0.7)
+    axes.set_ylim(-1.25 * max(QUAD_LIMIT, abs(worst)), 1.25 * max(QUAD_LIMIT, abs(worst)))
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("q_lag_deg - 90 (deg)")
+    axes.set_title(f"LO quadrature error at typical, {QUAD_FIN / 1e9:.1f} GHz input, "
+                   f"limit +-{QUAD_LIMIT:g} deg", fontsize=10)
+    axes.grid(axis="y", alpha=0.3)
+    command = (f"signoff sim signoff/roamix.toml divide --corner tt --samples {len(seeds)} "
+               f"--at fin={QUAD_AT} -j 2 --out {out}")
+    text = caption(command, "tt", netlists.pop(), commit)
+    text += f"\n{len(seeds)} samples, rms {rms:.2f} deg, largest magnitude {abs(worst):.2f} deg ({worst:+.2f})"
+    return save(figure, text, path)
+
+
+# -----------------------------------------------------------------------------
+# Figure table
+# -----------------------------------------------------------------------------
+
+# Each entry draws one PNG from one record under the runs folder. Figures
+# from text records (compression and suppression against code) are added
+# as entries whose source is the record's path under that folder.
+@dataclass
+class Figure:
+    png: str
+    source: str
+    draw: object
+
+
+FIGURES = [
+    Figure("spectrum.png",         "ssb",       spectrum_figure),
+    Figure("wakeup.png",           "wakeup",    wakeup_figure),
+    Figure("quadrature_seeds.png", "quadseeds", quadrature_figure),
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet figures from signoff runs")
+    parser.add_argument("runs", help="folder holding the runs ssb, wakeup and quadseeds")
+    parser.add_argument("--out", default=str(FIGURE_DIR), help="folder for the PNG files")
+    arguments = parser.parse_args(argv)
+
+    commit = commit_label()
+    for entry in FIGURES:
+        source = os.path.join(arguments.runs, entry.source)
+        path = entry.draw(source, commit, Path(arguments.out) / entry.png)
+        print(f"{path}: {path.stat().st_size} bytes from {source}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
