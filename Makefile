@@ -65,7 +65,7 @@ record_map: record_model
 	$(PYTHON) benches/records.py map $(RECORDS) doc/records/trim_map.txt
 
 record_yield: record_model
-	signoff sim signoff/roamix.toml trim --corner tt --samples 1 -j 1 --out $(RECORDS)/trim
+	signoff sim signoff/roamix.toml trim --corner tt --samples 2 -j 2 --out $(RECORDS)/trim
 	$(PYTHON) benches/records.py yield $(RECORDS) doc/records/trim_yield.txt
 
 # current-density table of npn13G2 (writes doc/ft_table.rst)

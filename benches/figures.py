@@ -136,6 +136,43 @@ def log_value(path, name):
     return read_measures(path.read_text(errors="replace"), [name])[name]
 
 
+def read_record(path, columns):
+    """Header lines and named columns of a record in doc/records.
+
+    A record holds '#' lines, one line of column names, then rows. The first
+    column is kept as text, the others as numbers.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: record not found")
+    lines = path.read_text().splitlines()
+    header = [line[1:].strip() for line in lines if line.startswith("#")]
+    body = [line.split() for line in lines if line.strip() and not line.startswith("#")]
+    if not body or body[0] != list(columns):
+        raise ValueError(f"{path}: columns {body[0] if body else []} are not {list(columns)}")
+    table = {name: [] for name in columns}
+    for number, words in enumerate(body[1:], start=2):
+        if len(words) != len(columns):
+            raise ValueError(f"{path}: row {number} has {len(words)} fields")
+        for index, (name, word) in enumerate(zip(columns, words)):
+            try:
+                table[name].append(word if index == 0 else float(word))
+            except ValueError:
+                raise ValueError(f"{path}: row {number}: {word!r} is not a number") from None
+    if not table[columns[0]]:
+        raise ValueError(f"{path}: no rows")
+    return header, {name: np.array(values) for name, values in table.items()}
+
+
+def header_value(header, pattern):
+    """The first match of pattern (one group, a number) in the record's header."""
+    for line in header:
+        found = re.search(pattern, line)
+        if found:
+            return float(found.group(1))
+    raise ValueError(f"no header line matches {pattern!r}")
+
+
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
@@ -296,6 +333,76 @@ def quadrature_figure(out, commit, path):
 # Each entry draws one PNG from one record under the runs folder. Figures
 # from text records (compression and suppression against code) are added
 # as entries whose source is the record's path under that folder.
+def compression_figure(record, commit, path):
+    header, table = read_record(record, ["corner", "abb_v", "out_dbm", "gain_db"])
+    figure, axes = new_figure()
+    for corner, color in (("tt", "tab:blue"), ("slow_cold", "tab:green"),
+                          ("fast_hot", "tab:red")):
+        rows = table["corner"] == corner
+        if not rows.any():
+            raise ValueError(f"{record}: no rows for {corner}")
+        point = header_value(header, rf"op1db {corner}: (-?[0-9.]+) dBm")
+        axes.plot(table["out_dbm"][rows], table["gain_db"][rows] - table["gain_db"][rows][0],
+                  color=color, label=f"{corner}, OP1dB {point:.1f} dBm")
+    check = header_value(header, r"transistors (-?[0-9.]+) dBm")
+    drive = header_value(header, r"transistor check at tt, abb ([0-9.]+) V")
+    rows = table["corner"] == "tt"
+    small = table["gain_db"][rows][0]
+    peak = np.sqrt(2 * 100 * 1e-3 * 10 ** (check / 10))
+    axes.plot([check], [20 * np.log10(peak / (2 * drive)) - small], "D", color="black",
+              markersize=5,
+              label="whole macro at tt (transistors)")
+    axes.axhline(-1, color="black", linestyle="--", linewidth=0.8)
+    axes.axvline(-10, color="gray", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("wanted output (dBm into 100 ohm differential)")
+    axes.set_ylabel("gain against small-signal gain (dB)")
+    axes.set_ylim(-6, 0.5)
+    axes.set_title("Compression of the model, every corner; -10 dBm is the specification's level",
+                   fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="lower left", fontsize=8)
+    text = (f"make record_power (doc/records/power_sweep.txt), Verilog-A model, parameters from "
+            f"the model bench at each corner\n{commit}; transistor point: whole macro, extracted "
+            "core, other blocks schematic")
+    return save(figure, text, path)
+
+
+def suppression_figure(record, commit, path):
+    header, table = read_record(record, ["phase_code", "gain_code", "suppression_dbc"])
+    if table["phase_code"].size != 1024:
+        raise ValueError(f"{record}: {table['phase_code'].size} rows, not 32 x 32")
+    phase = table["phase_code"].astype(float).astype(int)
+    gain = table["gain_code"].astype(int)
+    grid = np.full((32, 32), np.nan)
+    grid[phase, gain] = table["suppression_dbc"]
+    if np.isnan(grid).any():
+        raise ValueError(f"{record}: codes missing from the map")
+    best = np.unravel_index(np.argmax(grid), grid.shape)
+    figure, axes = new_figure()
+    codes = np.arange(32)
+    axes.plot(codes, grid[:, best[1]], "o-", markersize=3,
+              label=f"phase code, gain code {best[1]}")
+    axes.plot(codes, grid[best[0], :], "s-", markersize=3,
+              label=f"gain code, phase code {best[0]}")
+    check = header_value(header, r"transistors (-?[0-9.]+) dBc")
+    at = [int(value) for value in re.search(r"transistor check at codes (\d+) (\d+)",
+                                            " ".join(header)).groups()]
+    axes.plot([at[0]], [check], "D", color="black", markersize=5,
+              label=f"whole macro at codes {at[0]} {at[1]} (transistors), "
+                    f"model {grid[at[0], at[1]]:.1f} dBc")
+    axes.axhline(40, color="black", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("sideband suppression (dBc)")
+    axes.set_xlim(-0.5, 31.5)
+    axes.set_title("Suppression against trim code at typical, model, 120 MHz tone", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="lower center", fontsize=8)
+    text = (f"make record_map (doc/records/trim_map.txt), Verilog-A model with the model bench's "
+            f"tt parameters, abb 0.075 V\n{commit}; transistor point: whole macro at tt, "
+            "extracted core, other blocks schematic")
+    return save(figure, text, path)
+
+
 @dataclass
 class Figure:
     png: str
@@ -307,6 +414,10 @@ FIGURES = [
     Figure("spectrum.png",         "ssb",       spectrum_figure),
     Figure("wakeup.png",           "wakeup",    wakeup_figure),
     Figure("quadrature_seeds.png", "quadseeds", quadrature_figure),
+    Figure("compression.png",      str(ROOT / "doc" / "records" / "power_sweep.txt"),
+           compression_figure),
+    Figure("suppression_code.png", str(ROOT / "doc" / "records" / "trim_map.txt"),
+           suppression_figure),
 ]
 
 

@@ -29,9 +29,8 @@ T_START    = 2e-9
 T_STOP     = T_START + 1 / F_BB + 50e-12
 WORKERS    = int(os.environ.get("RECORD_JOBS", "4"))
 
-DRIVES     = np.geomspace(0.005, 0.6, 25)
-POWER_CHECK = 0.25
-MAP_CHECK  = (24, 8)
+DRIVES     = np.geomspace(0.005, 0.4, 25)
+MAP_CHECK  = (24, 16)
 TRIALS     = 1000
 SEED       = 20261220
 PHASE_MAX  = 4.0
@@ -117,35 +116,42 @@ def head(title, command, lines):
 # -----------------------------------------------------------------------------
 
 def power(runs, output):
-    rows, summary, failures = [], [], []
+    rows, summary, failures, check = [], [], [], None
     for corner in CORNERS:
         params = parameters(runs, corner)
         model = Model(os.path.join(runs, "power", corner), params, VDD[corner])
         results = model.many([(f"p{i}", abb, 16, 16, {}) for i, abb in enumerate(DRIVES)])
         levels = [dbm_from_peak(abs(wanted)) for wanted, _ in results]
         input_db = [20 * math.log10(2 * abb) for abb in DRIVES]
-        for abb, level, db in zip(DRIVES, levels, input_db):
-            rows.append(f"{corner:10s} {abb:8.4f} {level:9.3f} {level - db:8.3f}")
+        gains = [20 * math.log10(abs(wanted) / (2 * abb)) for (wanted, _), abb in zip(results, DRIVES)]
+        for abb, level, gain in zip(DRIVES, levels, gains):
+            rows.append(f"{corner:10s} {abb:8.4f} {level:9.3f} {gain:8.3f}")
         try:
             point = op1db(levels, input_db)
-            summary.append(f"op1db {corner}: {point:.2f} dBm ({source(runs, corner)})")
+            drive = float(np.interp(point, levels, DRIVES))
+            summary.append(f"op1db {corner}: {point:.2f} dBm at abb {drive:.4f} V "
+                           f"({source(runs, corner)})")
+            if corner == "tt":
+                check = round(drive, 4)
         except ValueError as problem:
             failures.append(f"op1db {corner}: FAIL, {problem}")
 
-    # one transistor point at tt, beyond the signal-path runs' largest drive
-    params = parameters(runs, "tt")
-    check = POWER_CHECK
-    model = Model(os.path.join(runs, "power", "check"), params, VDD["tt"])
-    model_level = dbm_from_peak(abs(model.many([("check", check, 16, 16, {})])[0][0]))
-    wanted, _ = transistor_run(runs, "power_check", check, 16, 16)
-    transistor_level = dbm_from_peak(abs(wanted))
-    summary.append(f"transistor check at tt, abb {check} V, codes 16 16: model "
-                   f"{model_level:.3f} dBm, transistors {transistor_level:.3f} dBm (whole macro, "
-                   f"extracted core), difference {model_level - transistor_level:+.3f} dB")
+    # one transistor point at tt, at the model's OP1dB drive
+    if check is None:
+        failures.append("transistor check: FAIL, no OP1dB at tt to compare with")
+    else:
+        model = Model(os.path.join(runs, "power", "check"), parameters(runs, "tt"), VDD["tt"])
+        model_level = dbm_from_peak(abs(model.many([("check", check, 16, 16, {})])[0][0]))
+        wanted, _ = transistor_run(runs, "power_check", check, 16, 16)
+        transistor_level = dbm_from_peak(abs(wanted))
+        summary.append(f"transistor check at tt, abb {check} V, codes 16 16: model "
+                       f"{model_level:.3f} dBm, transistors {transistor_level:.3f} dBm (whole "
+                       f"macro, extracted core), difference {model_level - transistor_level:+.3f} dB")
 
     text = head("Output power sweep with OP1dB, model, every corner", "make record_power",
-                ["abb is the peak baseband drive per pin, so the differential drive is 2 abb;",
-                 "output is the wanted sideband into 100 ohm differential, codes 16 16"]
+                ["abb is the peak baseband drive per pin, so the differential drive is 2 abb",
+                 "(full scale 0.125 V); out is the wanted sideband into 100 ohm differential and",
+                 "gain its peak over the differential drive, codes 16 16"]
                 + summary + failures)
     text += "corner       abb_v  out_dbm  gain_db\n" + "\n".join(rows) + "\n"
     with open(output, "w") as handle:
@@ -219,16 +225,24 @@ def trim_yield(runs, output):
     values = np.array(values)
     passed = int(np.sum(values >= PASS_DBC))
 
-    # one transistor point: the trim bench's sample 1 at tt, and the model at its imbalance
-    log = os.path.join(runs, "trim", "spec", "trim", "tt_sample_1", "command.log")
-    with open(log) as handle:
-        bench = read_measures(handle.read(), ["untrimmed_gain_db", "untrimmed_phase_deg",
-                                              "trimmed_dbc"])
-    extra = {"gimb_db": bench["untrimmed_gain_db"], "phimb_deg": bench["untrimmed_phase_deg"]}
-    wanted, image = model.one(("check_u", 0.075, 16, 16, extra))
-    g, phi = imbalance(wanted, image, 0.0)
-    result = codes(g, phi, step_phase, step_gain, measured_at=(16, 16))
-    check = suppression(*model.one(("check_t", 0.075, result.phase_code, result.gain_code, extra)))
+    # transistor points: the trim bench's samples at tt, and the model at their imbalances
+    checks = []
+    for sample in (1, 2):
+        log = os.path.join(runs, "trim", "spec", "trim", f"tt_sample_{sample}", "command.log")
+        with open(log) as handle:
+            bench = read_measures(handle.read(), ["untrimmed_gain_db", "untrimmed_phase_deg",
+                                                  "trimmed_dbc"])
+        extra = {"gimb_db": bench["untrimmed_gain_db"], "phimb_deg": bench["untrimmed_phase_deg"]}
+        wanted, image = model.one((f"check{sample}_u", 0.075, 16, 16, extra))
+        g, phi = imbalance(wanted, image, 0.0)
+        result = codes(g, phi, step_phase, step_gain, measured_at=(16, 16))
+        check = suppression(*model.one((f"check{sample}_t", 0.075, result.phase_code,
+                                        result.gain_code, extra)))
+        checks.append(f"transistor check: trim bench tt sample {sample} untrimmed "
+                      f"{bench['untrimmed_gain_db']:+.3f} dB, {bench['untrimmed_phase_deg']:+.3f} "
+                      f"deg, trimmed {bench['trimmed_dbc']:.2f} dBc; model at that imbalance "
+                      f"trimmed {check:.2f} dBc (codes {result.phase_code} {result.gain_code}), "
+                      f"difference {check - bench['trimmed_dbc']:+.2f} dB")
 
     summary = [f"parameters: {source(runs, 'tt')}; seed {SEED}",
                f"{TRIALS} imbalances uniform within +-{PHASE_MAX} deg and +-{GAIN_MAX} dB, "
@@ -237,11 +251,8 @@ def trim_yield(runs, output):
                f"{len(failures)} trials gave no codes",
                f"trimmed suppression: least {values.min():.2f}, median {np.median(values):.2f}, "
                f"greatest {values.max():.2f} dBc",
-               f"transistor check: trim bench tt sample 1 (signoff sim signoff/roamix.toml trim "
-               f"--corner tt --samples 1) untrimmed {bench['untrimmed_gain_db']:+.3f} dB, "
-               f"{bench['untrimmed_phase_deg']:+.3f} deg, trimmed {bench['trimmed_dbc']:.2f} dBc; "
-               f"model at that imbalance trimmed {check:.2f} dBc (codes {result.phase_code} "
-               f"{result.gain_code}), difference {check - bench['trimmed_dbc']:+.2f} dB"]
+               "trim bench runs: signoff sim signoff/roamix.toml trim --corner tt --samples 2",
+               *checks]
     text = head("Trim yield over random imbalances, model, tt", "make record_yield",
                 summary + failures)
     text += "trial phase_deg  gain_db untrim_dbc    ph    gn   trim_dbc\n" + "\n".join(rows)

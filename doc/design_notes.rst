@@ -329,6 +329,39 @@ its fix. All were seen on the schematic with the runs named.
    failed deck, rerun as an operating point without the dummy-emitter
    nodesets, converged, so those two benches carry the thermal nodesets only.
 
+1.42 A one-period transform hides the image in the spectrum figure
+   Seen while drawing the output spectrum of the datasheet from the ssb run
+   at typical (extracted core). A plain transform of one baseband period put
+   the image about 34 dB above the tone fit of the bench, because fLO / fbb
+   is 43.75. Even on a grid aligned to the LO, the negative-frequency half of
+   the wanted tone lies half a bin off and leaks about -49 dBc into every
+   bin near the carrier. The figure now shows the joint tone fit of the ssb
+   bench (DC and every tone at 1, 3 and 7 fLO + k fbb), and stops if the fit
+   disagrees with the bench's printed suppression by more than 0.01 dB.
+
+1.43 Fault 2 leaves the phase span inside its limit
+   Seen in runs of the trimstep bench with tests/faults/trim_msb_weight.patch
+   applied (schematic blocks, no mismatch): the phase span read 5.272 deg at
+   tt, 5.074 deg at slow_cold and 5.146 deg at fast_hot, all above the
+   specification's 5 deg, where about 4.6 deg had been expected. The
+   faulty DAC carries 23 units in place of 31, and each unit then shifts
+   the phase about 6 % more (0.2385 against 0.2245 deg a unit at the end
+   codes at tt), while the design keeps 25 % margin on the phase span. The
+   gain span failed at every corner (0.970, 0.904 and 0.984 dB against 1
+   dB), so the fault entry names trim_gain_span, and the design stays as
+   it is. The model bench's printed phase step moved from 0.4225 to 0.3401
+   deg a code at typical under the same patch.
+
+1.44 The Rapp curve reads high beyond its drives
+   Seen in the first output power record (make record_power): at 0.25 V
+   peak per pin, twice the full-scale drive and beyond the 0.15 V of the
+   last signal-path run, the model gave -2.67 dBm and the whole macro at
+   typical -3.56 dBm, 0.89 dB apart. The Rapp fit runs through the three
+   signal-path drives, so it holds the compression up to 0.15 V per pin and
+   only extrapolates past it. The record's transistor check now sits at the
+   model's OP1dB drive at typical, and the datasheet gives the model's
+   compression as valid to 0.15 V per pin.
+
 2. Stationarity of the analysis window
 --------------------------------------
 

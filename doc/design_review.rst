@@ -8,8 +8,8 @@ The plan was reviewed before design work by working concrete cases through it
 at the worst corner. The table below lists every finding with its failing
 case, its severity, the fix now in the design and the bench that covers it.
 Rows 11 to 17 came from reading the first cut after it landed, rows 18 to
-23 from a review of the changed plan, and row 24 from a case raised against
-the first cut.
+23 from a review of the changed plan, row 24 from a case raised against
+the first cut, and rows 25 and 26 from the model and datasheet work.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +234,27 @@ the first cut.
        disconnected. The pin table asks for the 1.30 V common mode to be
        restored before PD is released.
      - floating_base at every corner (bench floating)
+   * - 25
+     - The kit's process specification (section 2.4) rates the thick-oxide
+       NMOS gate at 3.3 V only for gate lengths of 0.6 um and more, and 79
+       of the 81 sg13_hv_nmos devices of the macro are drawn at 0.5 um, for
+       which it states no rating.
+     - moderate
+     - None yet. The gates see at most VCC (2.625 V) and the drains of the
+       mirrors a few hundred millivolts. Lengthening the devices to 0.6 um
+       changes every mirror ratio and the trim steps and needs the whole
+       sign-off again, so it is left open and stated in the datasheet.
+     - not covered; open
+   * - 26
+     - Planted fault 2 (the trim DAC's most significant bit with the weight
+       of bit 3) was expected to fail trim_phase_span at about 4.6 deg. It
+       gives 5.07 to 5.27 deg over the three corners, inside the limit of
+       5 deg, because the phase span has 25 % margin (6.28 deg worst) and
+       each unit steps about 6 % more when the DAC carries 23 units in
+       place of 31.
+     - moderate
+     - The slip lies in the cell that both DACs share, and trim_gain_span
+       fails under it at every corner (0.90 to 0.98 dB against 1 dB), so
+       the fault entry names that row. The model bench prints the phase
+       step, which moves from 0.4225 to 0.3401 deg a code at typical.
+     - faults check of signoff/roamix.toml (fault trim_msb_weight)

@@ -17,22 +17,25 @@ electrical bias, wake;
 // Parameters
 // ----------------------------------------------------------------------------
 
+// The defaults are the typical corner: the model bench's block runs at tt
+// for the signal path and trim, and the wake-up bench at tt for power-down.
+
 // carrier, the divided LO
 parameter real flo        = 5.25e9    from (0:inf);
 parameter real points     = 40        from [8:inf);
 
 // signal path: differential output into rload over differential baseband
-parameter real gain       = 1.2       from (0:inf);
-parameter real vsat       = 1.0       from (0:inf);
-parameter real smooth     = 2.0       from [0.5:inf);
+parameter real gain       = 0.948     from (0:inf);
+parameter real vsat       = 0.402     from (0:inf);
+parameter real smooth     = 1.26      from [0.5:inf);
 
 // untrimmed imbalance of the Q path against the I path
-parameter real gimb_db    = 0.0;
-parameter real phimb_deg  = 0.0;
+parameter real gimb_db    = -0.021;
+parameter real phimb_deg  = -0.314;
 
 // trim steps per code about mid scale (codes 15 and 16 lie half a step off)
-parameter real phase_step_deg = 0.40;
-parameter real gain_step_db   = 0.075;
+parameter real phase_step_deg = 0.4225;
+parameter real gain_step_db   = 0.0813;
 
 // output: back-terminated current output
 parameter real rterm      = 50        from (0:inf);

@@ -7,7 +7,7 @@ import numpy as np
 from roamix.measure import tone_fit
 
 RAPP_STEPS    = 60
-RAPP_SMOOTH   = (0.3, 20.0)
+RAPP_SMOOTH   = (0.5, 20.0)
 RAPP_VSAT_MAX = 1e3
 
 

@@ -12,8 +12,9 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                                 "benches"))
 
-from figures import (log_value, netlist_kind, quadrature_figure, relative_db,  # noqa: E402
-                     seed_summary, spectrum_figure, wakeup_figure)
+from figures import (header_value, log_value, netlist_kind, quadrature_figure,  # noqa: E402
+                     read_record, relative_db, seed_summary, spectrum_figure,
+                     wakeup_figure)
 
 F_LO   = 5.25e9
 F_BB   = 120e6
@@ -137,3 +138,43 @@ def test_log_value_missing_or_garbled(tmp_path):
         log_value(log, "q_lag_deg")
     with pytest.raises(FileNotFoundError):
         log_value(tmp_path / "absent.log", "q_lag_deg")
+
+
+# -----------------------------------------------------------------------------
+# Records
+# -----------------------------------------------------------------------------
+
+RECORD = """# Output power sweep
+# op1db tt: -5.70 dBm at abb 0.1375 V
+# transistor check at tt, abb 0.1375 V: model -5.678 dBm, transistors -5.647 dBm
+corner       abb_v  out_dbm  gain_db
+tt          0.0050  -33.468    6.532
+slow_cold   0.0050  -35.100    4.900
+"""
+
+
+def test_record_columns_and_header_known_answer(tmp_path):
+    path = tmp_path / "power.txt"
+    path.write_text(RECORD)
+    header, table = read_record(path, ["corner", "abb_v", "out_dbm", "gain_db"])
+    assert list(table["corner"]) == ["tt", "slow_cold"]
+    assert table["out_dbm"] == pytest.approx([-33.468, -35.1])
+    assert header_value(header, r"op1db tt: (-?[0-9.]+) dBm") == -5.70
+    assert header_value(header, r"transistors (-?[0-9.]+) dBm") == -5.647
+
+
+def test_record_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_record(tmp_path / "none.txt", ["corner"])
+    path = tmp_path / "power.txt"
+    path.write_text(RECORD.replace("-35.100", "-35.1x"))
+    with pytest.raises(ValueError):
+        read_record(path, ["corner", "abb_v", "out_dbm", "gain_db"])
+    path.write_text(RECORD.replace("    4.900", ""))
+    with pytest.raises(ValueError):
+        read_record(path, ["corner", "abb_v", "out_dbm", "gain_db"])
+    path.write_text(RECORD)
+    with pytest.raises(ValueError):
+        read_record(path, ["corner", "abb_v", "gain_db", "out_dbm"])
+    with pytest.raises(ValueError):
+        header_value(["op1db tt: none"], r"op1db tt: (-?[0-9.]+) dBm")
