@@ -98,37 +98,76 @@ def _transfer(session, name):
     return complex(values[f"{name}_re"], values[f"{name}_im"])
 
 
+class Replica:
+    """Code steps of the replica, measured code by code and kept.
+
+    The I path is measured first, at mid codes. Each code's transfer then
+    comes from its own AC run, which takes a fresh operating point, so the
+    order of the codes does not change the values.
+    """
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.injected = {}
+        self.q_path = {}
+        session.command(_set_code("gn", 16, vdd))
+        session.command(_set_lo(vdd, "high", "mid"))
+        session.command(_excite("i"))
+        self.main_i = _transfer(session, "hi")
+        if abs(self.main_i) < MIN_GAIN:
+            raise RuntimeError(f"replica passes no signal (gain {abs(self.main_i):.3g}): "
+                               "its bias or operating point failed")
+
+    def measure(self, phase_codes=(), gain_codes=()):
+        phase_codes = [code for code in phase_codes if code not in self.injected]
+        gain_codes = [code for code in gain_codes if code not in self.q_path]
+        vdd = self.vdd
+
+        # phase codes: mixer Q balanced, gain at mid scale
+        if phase_codes:
+            self.session.command(_set_code("gn", 16, vdd))
+            self.session.command(_set_lo(vdd, "high", "mid"))
+            self.session.command(_excite("q"))
+        for code in phase_codes:
+            self.session.command(_set_code("ph", code, vdd))
+            self.injected[code] = _transfer(self.session, f"hp{code}")
+
+        # gain codes: mixer I balanced, phase at mid scale
+        if gain_codes:
+            self.session.command(_set_code("ph", 16, vdd))
+            self.session.command(_set_lo(vdd, "mid", "high"))
+            self.session.command(_excite("q"))
+        for code in gain_codes:
+            self.session.command(_set_code("gn", code, vdd))
+            self.q_path[code] = _transfer(self.session, f"hg{code}")
+
+    def tables(self):
+        """(phase_table_rad, gain_table_db, theta_b), each table a dict of the measured codes."""
+        missing = {15, 16} - (set(self.injected) & set(self.q_path))
+        if missing:
+            raise RuntimeError(f"replica codes {sorted(missing)} not measured yet")
+        reference = (self.q_path[15] + self.q_path[16]) / 2
+        if abs(reference) < MIN_GAIN:
+            raise RuntimeError(f"replica Q path passes no signal (gain {abs(reference):.3g})")
+        return (phase_table(self.injected, self.main_i), gain_table(self.q_path),
+                float(np.angle(self.main_i)))
+
+
 def sweep(session, vdd):
     """Return (phase_table_rad, gain_table_db, theta_b) from the replica.
 
-    Both tables take their zero from codes 15 and 16, whose net injections
-    are -1 and +1 units (see roamix.trim). theta_b is the phase of the I
-    baseband at the output at 120 MHz, which holds the baseband-to-output
-    delay.
+    Both tables hold all 32 codes and take their zero from codes 15 and 16,
+    whose net injections are -1 and +1 units (see roamix.trim). theta_b is
+    the phase of the I baseband at the output at 120 MHz, which holds the
+    baseband-to-output delay.
     """
-    session.command(_set_code("gn", 16, vdd))
-    session.command(_set_lo(vdd, "high", "mid"))
-    session.command(_excite("i"))
-    main_i = _transfer(session, "hi")
-    if abs(main_i) < MIN_GAIN:
-        raise RuntimeError(f"replica passes no signal (gain {abs(main_i):.3g}): "
-                           "its bias or operating point failed")
-    session.command(_excite("q"))
-    injected = []
-    for code in CODES:
-        session.command(_set_code("ph", code, vdd))
-        injected.append(_transfer(session, f"hp{code}"))
-
-    session.command(_set_code("ph", 16, vdd))
-    session.command(_set_lo(vdd, "mid", "high"))
-    q_path = []
-    for code in CODES:
-        session.command(_set_code("gn", code, vdd))
-        q_path.append(_transfer(session, f"hg{code}"))
-    reference = (q_path[15] + q_path[16]) / 2
-    if abs(reference) < MIN_GAIN:
-        raise RuntimeError(f"replica Q path passes no signal (gain {abs(reference):.3g})")
-    return phase_table(injected, main_i), gain_table(q_path), float(np.angle(main_i))
+    replica = Replica(session, vdd)
+    replica.measure(phase_codes=CODES)
+    replica.measure(gain_codes=CODES)
+    phase, gain, theta_b = replica.tables()
+    return (np.array([phase[code] for code in CODES]),
+            np.array([gain[code] for code in CODES]), theta_b)
 
 
 def spans(phase_rad, gain_db):

@@ -9,7 +9,7 @@ import sys
 from common import Context, stimulus, thermal_nodesets
 from roamix.measure import sideband_fit
 from roamix.spice import Session, read_measures, read_wrdata
-from roamix.trim import codes, imbalance
+from roamix.trim import CodesNeeded, codes, imbalance
 import steps
 
 F_LO      = 5.25e9
@@ -19,6 +19,10 @@ MAX_STEP  = "2p"        # 3 ps read a 52.6 dBc end 2.6 dB low
 TRIM_VDD  = 2.5
 TRIM_TEMP = 27
 ENDS      = [(vdd, temp) for vdd in (2.375, 2.625) for temp in (-20, 85)]
+
+# replica codes: zero and span first, then what the choice asks for
+FIRST_CODES    = (0, 15, 16, 31)
+REPLICA_ROUNDS = 6
 
 # mismatch marks, outside the core because an extracted core is flat
 MARKED = ["xdut.xpath.xmixi.xq1", "xdut.xpath.xmixi.xq2", "xdut.xpath.xmixq.xq1",
@@ -97,7 +101,13 @@ class Trim:
         return sideband_fit(data["time"], data["vout"], F_LO, F_BB, T_START)
 
 
-def code_steps(context):
+def choose_codes(context, wanted, image):
+    """Trim codes from the untrimmed run and the replica's code steps.
+
+    The replica measures codes 15 and 16 (the zero), 0 and 31 (the span),
+    then only the codes that the procedure asks for around its choice.
+    Returns the procedure's result and the codes measured.
+    """
     # The replica holds copies of the signal path's devices, so its draw is
     # its own; it shares the corner and the seed of this run.
     body = steps.replica_text() + "\n.control\nop\n.endc\n"
@@ -105,24 +115,38 @@ def code_steps(context):
                         header=context.header_at(TRIM_VDD, TRIM_TEMP))
     session = Session(deck, context.dir, log_name="steps.log")
     try:
-        return steps.sweep(session, TRIM_VDD)
+        replica = steps.Replica(session, TRIM_VDD)
+        phase_codes = gain_codes = FIRST_CODES
+        for _ in range(REPLICA_ROUNDS):
+            replica.measure(phase_codes, gain_codes)
+            phase_table, gain_table, theta_b = replica.tables()
+            g, phi = imbalance(wanted, image, theta_b)
+            try:
+                result = codes(g, phi, phase_table, gain_table, measured_at=(16, 16))
+            except CodesNeeded as needed:
+                phase_codes, gain_codes = needed.phase, needed.gain
+                continue
+            return result, sorted(phase_table), sorted(gain_table)
     finally:
         session.close()
+    raise RuntimeError(f"no trusted code choice after {REPLICA_ROUNDS} rounds on the replica "
+                       f"(phase codes {sorted(replica.injected)}, "
+                       f"gain codes {sorted(replica.q_path)})")
 
 
 def main():
     context = Context()
-    phase_table, gain_table, theta_b = code_steps(context)
     trim = Trim(context)
     untrimmed, wanted, image = trim.suppression(TRIM_VDD, TRIM_TEMP, 16, 16)
-    g, phi = imbalance(wanted, image, theta_b)
-    result = codes(g, phi, phase_table, gain_table, measured_at=(16, 16))
+    result, phase_codes, gain_codes = choose_codes(context, wanted, image)
     trimmed, _, _ = trim.suppression(TRIM_VDD, TRIM_TEMP, result.phase_code, result.gain_code)
     ends = [(trim.suppression(vdd, temp, result.phase_code, result.gain_code)[0], vdd, temp)
             for vdd, temp in ENDS]
 
     print(f"mismatch draw the same in all {trim.runs} runs (marked emitter areas "
           + ", ".join(f"{value:.6f}" for value in trim.first_marks.values()) + ")")
+    print("replica phase codes " + " ".join(map(str, phase_codes))
+          + ", gain codes " + " ".join(map(str, gain_codes)))
     for value, vdd, temp in ends:
         print(f"end {vdd} V {temp} C: {value:.2f} dBc")
     print(f"untrimmed_dbc = {untrimmed:.2f}")

@@ -14,6 +14,7 @@ from roamix.spice import read_raw
 
 F_WANTED    = 5.25e9 - 120e6
 IC_MIN      = 10e-6
+MAX_STEP    = "3p"      # 2 ps read the same wake_ns and at most 1.5 mV more vce_max at tt
 
 # PD timing
 # Release is timed from the middle of its edge and the envelope ends where the
@@ -76,7 +77,7 @@ def main():
         ".control",
         "save v(outp) v(outn)",
         *saves,
-        f"tran 1p {T_STOP:g} 0 2p",
+        f"tran 1p {T_STOP:g} 0 {MAX_STEP}",
         "set filetype=binary",
         "write wakeup.raw",
         ".endc",

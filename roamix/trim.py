@@ -3,6 +3,7 @@
 # I/Q imbalance estimate and trim code choice
 # =============================================================================
 
+import numbers
 from dataclasses import dataclass
 
 import numpy as np
@@ -44,6 +45,16 @@ def imbalance(W, S, theta_b):
 # Code choice
 # -----------------------------------------------------------------------------
 
+class CodesNeeded(ValueError):
+    """A partial table cannot settle the choice until these codes are measured."""
+
+    def __init__(self, phase, gain):
+        self.phase = sorted(phase)
+        self.gain = sorted(gain)
+        super().__init__(f"measure phase codes {self.phase} and gain codes {self.gain} "
+                         "before choosing")
+
+
 def codes(g, phi, phase_table, gain_table, measured_at=None):
     """Choose the phase and gain trim codes that cancel g and phi.
 
@@ -52,6 +63,14 @@ def codes(g, phi, phase_table, gain_table, measured_at=None):
     taken to add j tan(phase_table[k]) to (1 + g) exp(j phi), and gain code
     k to scale the Q path by gain_table[k] dB. The nearest table entries to
     the needed -phi and -20 log10((1 + g) cos phi) are chosen.
+
+    A table is either 32 values, one per code, or a dict that holds only
+    the measured codes. A partial table must be strictly monotone over its
+    codes and is taken to be monotone between them, so its nearest code
+    stands only when both of its neighbours are measured. Otherwise
+    CodesNeeded lists the codes around the one that linear interpolation
+    of the measured entries predicts, or once those are measured, the
+    missing neighbours.
 
     If g and phi were measured with codes applied, pass them as
     measured_at = (phase_code, gain_code) so that those codes' own
@@ -66,6 +85,8 @@ def codes(g, phi, phase_table, gain_table, measured_at=None):
         phase_code, gain_code = measured_at
         if not all(0 <= code < CODE_COUNT for code in (phase_code, gain_code)):
             raise ValueError(f"measured_at codes {measured_at} lie outside 0 to 31")
+        if phase_code not in phase_table or gain_code not in gain_table:
+            raise ValueError(f"measured_at codes {measured_at} are not in the tables")
         path = (path - 1j * np.tan(phase_table[phase_code])) / 10 ** (gain_table[gain_code] / 20)
     if not path.real > 0:
         raise ValueError(f"Q path {path:.4f} relative to I is beyond trim")
@@ -74,19 +95,61 @@ def codes(g, phi, phase_table, gain_table, measured_at=None):
     phi_raw = np.angle(path)
     phase_need = -phi_raw
     gain_need_db = -20 * np.log10((1 + g_raw) * np.cos(phi_raw))
-    phase_code = int(np.argmin(np.abs(phase_table - phase_need)))
-    gain_code = int(np.argmin(np.abs(gain_table - gain_need_db)))
+    phase_code, phase_missing = _nearest(phase_table, phase_need)
+    gain_code, gain_missing = _nearest(gain_table, gain_need_db)
+    if phase_missing or gain_missing:
+        raise CodesNeeded(phase_missing, gain_missing)
     ends = (0, CODE_COUNT - 1)
     return TrimResult(g=float(g_raw), phi_deg=float(np.degrees(phi_raw)),
                       phase_code=phase_code, gain_code=gain_code,
                       at_end=phase_code in ends or gain_code in ends)
 
 
+def _nearest(table, need):
+    """Nearest measured code to need, and the codes still missing to trust it."""
+    measured = sorted(table)
+    # ties go to the lower code, as argmin over a whole table does
+    code = min(measured, key=lambda k: abs(table[k] - need))
+    neighbours = {k for k in (code - 1, code + 1) if 0 <= k < CODE_COUNT}
+    if neighbours <= set(table):
+        return code, set()
+
+    values = np.array([table[k] for k in measured])
+    if values[-1] < values[0]:
+        values, measured = values[::-1], measured[::-1]
+    predicted = int(round(float(np.interp(need, values, measured))))
+    around = {k for k in range(predicted - 1, predicted + 2) if 0 <= k < CODE_COUNT}
+    return code, (around - set(table)) or (neighbours - set(table))
+
+
 def _table(values, name):
+    """{code: value} from a whole table of 32 or from a dict of measured codes."""
+    if isinstance(values, dict):
+        if not values:
+            raise ValueError(f"{name} holds no code")
+        _check_codes(values, name)
+        table = {}
+        for code, value in values.items():
+            if not isinstance(value, numbers.Real) or isinstance(value, bool):
+                raise ValueError(f"{name} code {code} holds {value!r}, not a number")
+            table[int(code)] = float(value)
+        if not np.all(np.isfinite(list(table.values()))):
+            raise ValueError(f"{name} holds a value that is not finite")
+        steps = np.diff([table[code] for code in sorted(table)])
+        if len(table) < CODE_COUNT and not (np.all(steps > 0) or np.all(steps < 0)):
+            raise ValueError(f"{name} is partial and not strictly monotone over its codes")
+        return table
     values = np.asarray(values, dtype=float)
     if values.shape != (CODE_COUNT,) or not np.all(np.isfinite(values)):
         raise ValueError(f"{name} must hold {CODE_COUNT} finite values, one per code")
-    return values
+    return dict(enumerate(values.tolist()))
+
+
+def _check_codes(codes_in, name):
+    bad = [code for code in codes_in if not isinstance(code, (int, np.integer))
+           or isinstance(code, bool) or not 0 <= code < CODE_COUNT]
+    if bad:
+        raise ValueError(f"{name} code {bad[0]!r} is not a code from 0 to 31")
 
 
 # -----------------------------------------------------------------------------
@@ -100,29 +163,48 @@ def phase_table(injected, main):
     with mixer Q's quad held balanced, and main is its transfer from the I
     baseband. The replica's own mismatch leaks some Q baseband even so.
     Codes 15 and 16 inject -1 and +1 units, so the mean of their ratios is
-    that leak, and it is taken out before the arctangent.
+    that leak, and it is taken out before the arctangent. A dict of the
+    measured codes gives a dict, and must hold codes 15 and 16.
     """
-    injected = _transfers(injected, "injected")
+    measured, injected, whole = _transfers(injected, "injected")
     if not (np.isfinite(main) and main != 0):
         raise ValueError(f"main transfer {main} must be finite and non-zero")
     ratio = np.real(injected / main)
-    return np.arctan(ratio - (ratio[15] + ratio[16]) / 2)
+    zero = (ratio[measured.index(15)] + ratio[measured.index(16)]) / 2
+    table = np.arctan(ratio - zero)
+    return table if whole else dict(zip(measured, table.tolist()))
 
 
 def gain_table(q_path):
     """Gain code table (dB): the Q path at each gain code against the mean of codes 15 and 16."""
-    q_path = _transfers(q_path, "q_path")
-    reference = (q_path[15] + q_path[16]) / 2
+    measured, q_path, whole = _transfers(q_path, "q_path")
+    reference = (q_path[measured.index(15)] + q_path[measured.index(16)]) / 2
     if reference == 0:
         raise ValueError("codes 15 and 16 pass no Q signal")
-    return 20 * np.log10(np.abs(q_path / reference))
+    table = 20 * np.log10(np.abs(q_path / reference))
+    return table if whole else dict(zip(measured, table.tolist()))
 
 
 def _transfers(values, name):
-    values = np.asarray(values, dtype=complex)
-    if values.shape != (CODE_COUNT,) or not np.all(np.isfinite(values)):
-        raise ValueError(f"{name} must hold {CODE_COUNT} finite transfers, one per code")
-    return values
+    """(codes, transfers, whole) from 32 transfers or from a dict of measured codes."""
+    if not isinstance(values, dict):
+        values = np.asarray(values, dtype=complex)
+        if values.shape != (CODE_COUNT,) or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} must hold {CODE_COUNT} finite transfers, one per code")
+        return list(range(CODE_COUNT)), values, True
+
+    _check_codes(values, name)
+    if not {15, 16} <= set(values):
+        raise ValueError(f"{name} must hold codes 15 and 16, which set its zero")
+    measured = sorted(int(code) for code in values)
+    bad = [values[code] for code in measured if not isinstance(values[code], numbers.Number)
+           or isinstance(values[code], bool)]
+    if bad:
+        raise ValueError(f"{name} holds {bad[0]!r}, not a number")
+    transfers = np.array([complex(values[code]) for code in measured])
+    if not np.all(np.isfinite(transfers)):
+        raise ValueError(f"{name} holds a transfer that is not finite")
+    return measured, transfers, False
 
 
 # -----------------------------------------------------------------------------

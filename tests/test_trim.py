@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from roamix.measure import phasor, sideband_suppression
-from roamix.trim import TrimResult, codes, gain_table, imbalance, model_output, phase_table
+from roamix.trim import (CodesNeeded, TrimResult, codes, gain_table, imbalance, model_output,
+                         phase_table)
 
 F_LO = 5.25e9
 F_BB = 120e6
@@ -160,6 +161,99 @@ def test_codes_rejects(phase_table, gain_table, measured_at, message):
 
 
 # -----------------------------------------------------------------------------
+# Partial tables
+# -----------------------------------------------------------------------------
+
+def partial(table, measured):
+    return {code: float(table[code]) for code in measured}
+
+
+def choose_partially(g, phi, phase_full, gain_full, measured_at=None, rounds=6):
+    """Run the procedure as the trim bench does, measuring only what codes() asks for."""
+    phase_codes, gain_codes = {0, 15, 16, 31}, {0, 15, 16, 31}
+    for _ in range(rounds):
+        try:
+            result = codes(g, phi, partial(phase_full, phase_codes),
+                           partial(gain_full, gain_codes), measured_at=measured_at)
+            return result, phase_codes, gain_codes
+        except CodesNeeded as needed:
+            assert needed.phase or needed.gain
+            phase_codes |= set(needed.phase)
+            gain_codes |= set(needed.gain)
+    raise AssertionError("no choice")
+
+
+def test_partial_table_asks_around_the_prediction():
+    # needs +2.1 deg (code 20.75) and -0.462 dB (code 9.72) on the linear tables
+    with pytest.raises(CodesNeeded) as needed:
+        codes(0.055, math.radians(-2.1), partial(PHASE_TABLE, (0, 15, 16, 31)),
+              partial(GAIN_TABLE, (0, 15, 16, 31)))
+    assert (needed.value.phase, needed.value.gain) == ([20, 21, 22], [9, 10, 11])
+
+
+@pytest.mark.parametrize("bent", [False, True])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("g, phi_deg, delay, expected, mid_as_zero", TRIM_CASES)
+def test_partial_table_matches_the_whole_table(g, phi_deg, delay, expected, mid_as_zero, sign,
+                                               bent):
+    # both signs of phase injection, and a gain table bent at its top end
+    gain_full = GAIN_TABLE.copy()
+    if bent:
+        gain_full[24:] = gain_full[23] + 0.02 * np.arange(1, 9)
+    phase_full = sign * PHASE_TABLE
+    phi = sign * math.radians(phi_deg)
+    whole = codes(g, phi, phase_full, gain_full, measured_at=(MID, MID))
+    result, phase_codes, gain_codes = choose_partially(g, phi, phase_full, gain_full,
+                                                       measured_at=(MID, MID))
+    assert result == whole
+    assert (result.phase_code, result.gain_code) == expected
+    if not bent:
+        assert len(phase_codes) == len(gain_codes) == 7
+
+
+def test_partial_table_follows_a_bent_end():
+    # a need on the bent top end lies four codes off the straight line
+    gain_full = GAIN_TABLE.copy()
+    gain_full[24:] = gain_full[23] + 0.02 * np.arange(1, 9)
+    need = gain_full[27]
+    result, _, gain_codes = choose_partially(10 ** (-need / 20) - 1, 0.0, PHASE_TABLE, gain_full)
+    assert result.gain_code == 27
+    assert {26, 27, 28} <= gain_codes
+
+
+def test_need_beyond_the_measured_codes_asks_for_more():
+    table = partial(PHASE_TABLE, (14, 15, 16, 17))
+    with pytest.raises(CodesNeeded) as needed:
+        codes(0.0, math.radians(-5.0), table, GAIN_TABLE)
+    # 5.0 deg is code 28, so the choice must widen past 17 before it stands
+    assert (needed.value.phase, needed.value.gain) == ([18], [])
+
+
+def test_end_code_stands_with_its_one_neighbour():
+    high = codes(0.0, math.radians(-9.0), partial(PHASE_TABLE, (15, 16, 30, 31)), GAIN_TABLE)
+    assert (high.phase_code, high.at_end) == (31, True)
+    with pytest.raises(CodesNeeded) as needed:
+        codes(0.0, math.radians(-9.0), partial(PHASE_TABLE, (15, 16, 31)), GAIN_TABLE)
+    assert needed.value.phase == [30]
+
+
+@pytest.mark.parametrize("phase, gain, measured_at, message", [
+    ({15: 0.0, 16: 0.1, 17: 0.05}, GAIN_TABLE, None, "not strictly monotone"),
+    ({15: 0.0, 16: 0.1, 32: 0.2}, GAIN_TABLE, None, "not a code"),
+    ({15: 0.0, 16.5: 0.1}, GAIN_TABLE, None, "not a code"),
+    ({15: 0.0, 16: float("nan")}, GAIN_TABLE, None, "not finite"),
+    ({15: 0.0, 16: "0.1"}, GAIN_TABLE, None, "not a number"),
+    ({15: 0.0, 16: None}, GAIN_TABLE, None, "not a number"),
+    ({}, GAIN_TABLE, None, "holds no code"),
+    (partial(PHASE_TABLE, (0, 15, 31)), GAIN_TABLE, (16, 16), "not in the tables"),
+])
+def test_partial_table_rejects(phase, gain, measured_at, message):
+    with pytest.raises(ValueError, match=message) as raised:
+        codes(0.01, 0.01, phase, gain, measured_at=measured_at)
+    assert not isinstance(raised.value, CodesNeeded)
+
+
+# -----------------------------------------------------------------------------
 # Code-step tables
 # -----------------------------------------------------------------------------
 
@@ -218,3 +312,28 @@ def test_phase_table_rejects(injected, main, message):
 def test_gain_table_rejects(q_path, message):
     with pytest.raises(ValueError, match=message):
         gain_table(q_path)
+
+
+def test_partial_transfers_give_partial_tables():
+    q_path = 0.7 * 1.08 * 10 ** (GAIN_TABLE / 20) * np.exp(0.2j)
+    measured = (0, 15, 16, 21, 31)
+    phase = phase_table({code: INJECTED[code] + MAIN * 0.0993 for code in measured}, MAIN)
+    gain = gain_table({code: q_path[code] for code in measured})
+    assert sorted(phase) == sorted(gain) == list(measured)
+    codes_in = list(measured)
+    assert [phase[code] for code in measured] == pytest.approx(PHASE_TABLE[codes_in], abs=1e-12)
+    assert [gain[code] for code in measured] == pytest.approx(GAIN_TABLE[codes_in], abs=1e-4)
+
+
+@pytest.mark.parametrize("transfers, message", [
+    ({0: 0.1, 16: 0.2, 31: 0.3}, "codes 15 and 16"),
+    ({15: 0.1, 16: 0.2, 40: 0.3}, "not a code"),
+    ({15: 0.1, 16: complex("nan")}, "not finite"),
+    ({15: 0.1, 16: None}, "not a number"),
+    ({15: 0.1, 16: "0.2"}, "not a number"),
+])
+def test_partial_transfers_reject(transfers, message):
+    with pytest.raises(ValueError, match=message):
+        phase_table(transfers, MAIN)
+    with pytest.raises(ValueError, match=message):
+        gain_table(transfers)
