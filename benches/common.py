@@ -3,6 +3,7 @@
 # =============================================================================
 import glob
 import os
+import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -65,6 +66,17 @@ class Context:
 
     def run(self, name, minutes):
         return run_ngspice(name, self.dir, timeout_s=60 * minutes)
+
+
+def commit_label():
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise RuntimeError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    label = "commit " + git("rev-parse", "--short", "HEAD")
+    return label + (" + changes" if git("status", "--porcelain") else "")
 
 
 def write_spiceinit(folder):

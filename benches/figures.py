@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from common import commit_label  # noqa: E402
 from roamix.measure import cycle_envelope, dbm_from_peak, tone_fit  # noqa: E402
 from roamix.spice import read_measures, read_raw, read_wrdata  # noqa: E402
 
@@ -110,19 +110,6 @@ def netlist_kind(folder):
     if not extracted:
         return "every block schematic"
     return "extracted " + ", ".join(extracted) + ", other blocks schematic"
-
-
-def commit_label():
-    def git(*arguments):
-        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise RuntimeError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-        return result.stdout
-
-    label = "commit " + git("rev-parse", "--short", "HEAD").strip()
-    if git("status", "--porcelain").strip():
-        label += " + changes"
-    return label
 
 
 def caption(command, corner, netlist, commit):

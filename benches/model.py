@@ -37,6 +37,9 @@ DRIVES  = (0.02, 0.075, 0.15)
 COMPARE = 0.075
 CODE    = 16
 
+# the model's steps span code 0 to code 31; 15 and 16 give the zero
+STEP_CODES = (0, 15, 16, 31)
+
 MACRO_PARAMS = ".param fclk={fclk} fbb={fbb} abb={abb} ph={code} gn={code}"
 
 # -----------------------------------------------------------------------------
@@ -198,7 +201,9 @@ def code_steps(context):
     deck = context.deck("steps.sp", "roamix trim code steps, quads held by DC", body)
     session = Session(deck, context.dir, log_name="steps.log")
     try:
-        return steps.sweep(session, context.vdd)
+        replica = steps.Replica(session, context.vdd)
+        replica.measure(phase_codes=STEP_CODES, gain_codes=STEP_CODES)
+        return replica.tables()
     finally:
         session.close()
 

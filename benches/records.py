@@ -12,7 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
-from common import ROOT, model_deck, stimulus, thermal_nodesets
+from common import ROOT, commit_label, model_deck, stimulus, thermal_nodesets
 
 from roamix.measure import dbm_from_peak, sideband_fit
 from roamix.model import op1db, read_parameters
@@ -107,7 +107,8 @@ def suppression(wanted, image):
 
 def head(title, command, lines):
     return "\n".join([f"# {title}", f"# command: {command}",
-                      "# made by benches/records.py on the Verilog-A model model/roamix.va"]
+                      "# made by benches/records.py on the Verilog-A model model/roamix.va, "
+                      + commit_label()]
                      + [f"# {line}" for line in lines]) + "\n"
 
 

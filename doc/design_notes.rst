@@ -362,6 +362,27 @@ its fix. All were seen on the schematic with the runs named.
    model's OP1dB drive at typical, and the datasheet gives the model's
    compression as valid to 0.15 V per pin.
 
+1.45 The trim replica redid its operating point at every code
+   Seen in the CPU time of one trim command at typical (341.8 s user): the
+   code-step replica took 50.6 s, because each of its 66 AC points solves
+   its own operating point with gmin stepping (about 0.75 s each). The trim
+   bench now runs the untrimmed run first and measures codes 0, 15, 16 and
+   31 on the replica, then only the codes around the procedure's choice, in
+   at most six rounds. A choice stands only when both its neighbours were
+   measured and the partial table is strictly monotone. On tt samples 1 and
+   2 the codes, trimmed_dbc and ends_dbc equal those of the full sweep, and
+   the replica took 11.7 s with 14 AC points. trimstep still sweeps all 32
+   codes at every corner.
+
+1.46 The wake-up run sat on its maximum step
+   Seen in the wake-up bench at typical: with a 2 ps maximum step the median
+   step was 2.00 ps for the whole 48 ns (24,026 points at -20 C). At 3 ps
+   wake_ns did not move at either temperature (15.497 and 14.912 ns),
+   vce_max_v fell by 1.5 and 1.1 mV, and the envelope stayed within 0.04 dB
+   of the 2 ps run from 8 ns after release, for 24 % less CPU. At 4 ps the
+   step no longer sat on the limit and the run took longer than at 3 ps.
+   The bench uses 3 ps. This was run at tt only.
+
 2. Stationarity of the analysis window
 --------------------------------------
 
