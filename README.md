@@ -97,18 +97,20 @@ a tone at fLO - fbb.
 |---|---|
 | circuit/ | one block a file, hand-written SPICE: bias, divider, LO buffer, core, mixer, trim DAC, output stage, top level |
 | layout/ | the gdstk script that draws the LO core (roamix_core.py) with its drawing helpers, the merge of the extracted MOS fingers (reduce.py) and the layout picture script (png.py) |
-| benches/ | the sign-off benches (plain decks and Python command benches), the whole-macro stimulus, the attribution script, the crossed-corner configuration and the block benches in benches/blocks/ |
-| roamix/ | measurement code the benches call (spice.py, measure.py, netlist.py) and the production-trim procedure (trim.py) |
+| benches/ | the sign-off benches (plain decks and Python command benches, the model bench among them), the whole-macro stimulus, the records, figure and datasheet-table scripts, the attribution script, the crossed-corner configuration and the block benches in benches/blocks/ |
+| roamix/ | measurement code the benches call (spice.py, measure.py, netlist.py, model.py) and the production-trim procedure (trim.py) |
+| model/ | the Verilog-A model of the macro (roamix.va) |
 | signoff/ | the two sign-off configurations (roamix.toml for the macro, core.toml for the drawn core), the locked limits and the pending list |
-| doc/ | the npn13G2 current-density table, the design review table, the design notes and the layout picture |
+| doc/ | the datasheet with its generated electrical table and its figures (doc/figures), the records on the model (doc/records), the npn13G2 current-density table, the design review table, the design notes and the layout picture |
 | tests/ | unit tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 
 ## 4. Set-up and commands
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),
-ngspice 45 with its OSDI models, KLayout with its Python module in
+ngspice 45 with its OSDI models, OpenVAF for the Verilog-A model, KLayout with its Python module in
 `$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, Python 3
-with numpy, gdstk and pytest, and the machine's sign-off command `signoff`.
+with numpy, gdstk and pytest (and matplotlib for `make figures`, which CI
+does not run), and the machine's sign-off command `signoff`.
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, signoff/pending, which CI prints.
@@ -116,7 +118,10 @@ list, signoff/pending, which CI prints.
 | Command | What it does |
 |---|---|
 | `make` | checks the kit and tools, runs every block bench once at typical and the typical whole-macro bench |
-| `make test` | runs the unit tests, draws and extracts the core, then `signoff run` on signoff/core.toml and signoff/roamix.toml |
+| `make test` | runs the unit tests, draws and extracts the core, compiles the model, then `signoff run` on signoff/core.toml and signoff/roamix.toml |
+| `make model` | compiles model/roamix.va with OpenVAF into build/model/roamix.osdi |
+| `make records` | runs the model bench at every corner, then the three records on the model (`make record_power`, `record_map`, `record_yield`) into doc/records, each with its transistor check |
+| `make figures` | runs the ssb, wake-up and 20-seed divide benches at typical and draws doc/figures/*.png from them and from the records |
 | `make layout` | draws the core into build/layout/roamix_core.gds |
 | `make extract` | extracts the core with `signoff extract` and merges its MOS fingers into build/extracted/roamix_core_reduced.spice, the netlist both configurations simulate |
 | `make layout_png` | redraws doc/roamix_core_layout.png |
