@@ -567,29 +567,41 @@ Area of the drawn core            63,297 um2
 10. Figures
 -----------
 
-The figures below illustrate the characteristics of section 4.
+The figures below are drawn by benches/figures.py (``make figures``) from
+their own runs at typical and from the records of section 8. Each names its
+run, its netlist and its commit at its foot.
 
 .. figure:: figures/spectrum.png
    :alt: output spectrum
 
-   Output spectrum of the whole macro at typical, 120 MHz tone on 5.25 GHz.
+   Output spectrum of the whole macro at typical, a 120 MHz tone on 5.25
+   GHz at mid codes, from ``signoff sim signoff/roamix.toml ssb --corner
+   tt`` (extracted core, other blocks schematic). Each stem is one tone of
+   the joint fit of the ssb bench.
 
 .. figure:: figures/wakeup.png
    :alt: wake-up envelope
 
-   Output envelope after power-down release at typical, -20 C and 85 C.
+   Output envelope after power-down release at typical, -20 C and 85 C,
+   with a full-scale tone, from ``signoff sim signoff/roamix.toml wakeup
+   --corner tt`` (extracted core, other blocks schematic).
 
 .. figure:: figures/quadrature_seeds.png
    :alt: quadrature error over mismatch seeds
 
-   LO quadrature error of the extracted core over 20 mismatch seeds at typical, 10.5 GHz.
+   LO quadrature error over 20 mismatch seeds at typical, 10.5 GHz input,
+   from ``signoff sim signoff/roamix.toml divide --corner tt --samples 20``
+   (extracted core).
 
 .. figure:: figures/compression.png
    :alt: gain compression
 
-   Gain compression against output level.
+   Gain against output level of the model at every corner, from the record
+   of section 8.1, with the whole-macro point at the typical OP1dB drive.
 
 .. figure:: figures/suppression_code.png
    :alt: suppression against trim code
 
-   Sideband suppression against trim code.
+   Sideband suppression of the model at typical against each trim code with
+   the other at its best, from the record of section 8.2, with the
+   whole-macro point at codes 24 and 16.
