@@ -510,3 +510,38 @@ power-down current (uA)         0.361           0.316           0.281           
 bias start-up ratio             1               1               1                 1
 bias loop phase margin (deg)    102.1           90.4            97.5              104.3
 ==============================  ==============  ==============  ================  ================
+
+6. Model against transistors
+----------------------------
+
+The model bench takes every parameter of the Verilog-A model from its own
+block runs at the corner and then compares the model's conversion gain with
+one whole-macro run. The table below is from ``make record_model`` on
+commit cdd7e9a (``signoff sim signoff/roamix.toml model -j 3``, extracted
+core, other blocks schematic, no mismatch). Conversion gain is the wanted
+tone over the differential drive at 0.075 V peak per pin and codes 16.
+
+==============================  ============  ============  ============
+Figure                          tt            slow_cold     fast_hot
+==============================  ============  ============  ============
+carrier at the quads (mV peak)  411.0         296.8         498.1
+Q lag of the carriers (deg)     90.064        90.042        90.076
+model gain parameter (V/V)      0.948         0.778         1.089
+Rapp vsat (V), smooth           0.402, 1.26   0.257, 1.40   0.506, 1.21
+phase step (deg a code)         0.4225        0.4050        0.4166
+gain step (dB a code)           0.0813        0.0752        0.0835
+whole macro gain (dB)           -0.694        -2.505        +0.532
+model gain (dB)                 -0.699        -2.505        +0.527
+model.gain_error_db             0.005         0.001         0.005
+==============================  ============  ============  ============
+
+The signal-path runs drive the quads from the LO chain run's own carriers
+(eight harmonics each, behind the LO buffer's 250 ohm), so the block runs
+hold the LO shape and the quad loading of the whole macro, and the model
+differs from the whole macro only by what the divider and the LO buffers
+do with the baseband present. With the carriers replaced by a sine of the
+same fundamental the agreement would rest on the quads' switching alone,
+which was not tried. One model bench command takes about 145 s of CPU at
+typical: the LO chain run 32 s, the replica at four codes a DAC a few
+seconds, the three signal-path runs 29 s each, the whole macro 44 s and
+the model run under a second.

@@ -11,7 +11,9 @@ drives 100 ohm differential. A PTAT bias cell with power-down feeds every
 block. Phase and gain are trimmed in the baseband by two 5-bit
 current-steering DACs that inject a signed share of the Q baseband into each
 mixer. The LO core (divider and LO buffers) is drawn with a gdstk script and
-simulated from its extraction.
+simulated from its extraction. A Verilog-A model (model/roamix.va) takes its
+parameters from block runs at each corner, and records too long for CI run
+on it. The datasheet is doc/datasheet.rst.
 
 ```
  LOP/LON --> termination --> clock followers --> latch A <--> latch B
@@ -28,17 +30,18 @@ simulated from its extraction.
 
 ## 1. Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 6a88391 on
-2026-12-20 (8 cores; an earlier run on 03d8236 gave the same figures), which ran `signoff run` on signoff/core.toml (SIGNOFF
-PASS) and on signoff/roamix.toml (SIGNOFF OPEN, model_gain only), and are
-copied from the spec tables that run left in build/signoff/*/spec. Each is
-the worst value over the row's corners, `at` points and mismatch samples. The
-LO core (divider and LO buffers) was simulated from its extracted layout in
-every row; the bias, mixers, trim DACs and output stage from their
-schematics, with junction areas and estimated wire loads. signoff prints
-"on the schematic" for a row whenever any block of it is a schematic. The
-last row is the quadrature row of the core configuration alone. The
-Verilog-A model does not exist yet.
+The figures below come from `.ci/run` in a fresh clone of commit 3442f8f on
+2026-12-20 (8 cores), which ran `signoff run` on signoff/core.toml and on
+signoff/roamix.toml, both SIGNOFF PASS, and are copied from the spec tables
+that run left in build/signoff/*/spec. Each is the worst value over the
+row's corners, `at` points and mismatch samples. The LO core (divider and LO
+buffers) was simulated from its extracted layout in every row; the bias,
+mixers, trim DACs and output stage from their schematics, with junction
+areas and estimated wire loads. signoff prints "on the schematic" for a row
+whenever any block of it is a schematic. model_gain compares the Verilog-A
+model with a whole-macro run at the same corner. The last row is the
+quadrature row of the core configuration alone. The datasheet
+(doc/datasheet.rst) gives every row with its typical figure.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -55,11 +58,11 @@ Verilog-A model does not exist yet.
 | wakeup | at most 50 ns | 19.396 ns | slow_cold temp=-20 | met on the schematic |
 | supply_current | at most 36 mA | 31.925 mA | tt | met on the schematic |
 | powerdown_current | at most 5 uA | 0.34632 uA | fast_hot | met on the schematic |
-| hbt_vce | at most 1.5 V | 1.293 V | fast_hot temp=-20 | met on the schematic |
+| hbt_vce | at most 1.5 V | 1.292 V | fast_hot temp=-20 | met on the schematic |
 | floating_base | at most 10 Mohm | 0.10943 Mohm | slow_cold | met on the schematic |
 | bias_startup | at least 0.95, at most 1.05 | 1 | tt | met on the schematic |
 | bias_stability | at least 45 deg | 96.602 deg | slow_cold | met |
-| model_gain | at most 1 dB | none | - | not measured |
+| model_gain | at most 1 dB | 0.005 dB | tt | met on the schematic |
 | quadrature_error (core) | at most 4 deg | 0.466 deg | fast_hot fin=10500000000.0 sample 4 | met |
 
 At typical the untrimmed suppression at mid codes was 37.1 to 41.2 dBc over
@@ -67,8 +70,21 @@ the five mismatch samples and 49.31 to 71.51 dBc after trim. The wanted tone
 was 138.5 mV peak into 100 ohm (about -10.2 dBm) at 0.15 V peak baseband.
 DRC found no violation in the drawn core, LVS matched 127 devices and 11
 ports, and the core measures 63,297 um2 (doc/roamix_core_layout.png).
-Fault q_carrier_swap failed function_typical and fault q_route_long failed
-the core's quadrature_error, as planted.
+Fault q_carrier_swap failed function_typical, fault q_route_long failed the
+core's quadrature_error, and fault trim_msb_weight (the trim DAC's most
+significant bit with the weight of bit 3) failed trim_gain_span at every
+corner, as planted. Under trim_msb_weight the phase span stays at 5.07 deg or
+more, inside its limit, so that fault is caught by the gain span and not by
+trim_phase_span as first planned (design note 1.43, review row 26).
+
+The model agreed with the whole macro within 0.005 dB at every corner
+(conversion gain -0.694, -2.505 and +0.532 dB at tt, slow_cold and
+fast_hot). On the model, `make records` gave an output 1 dB compression
+point of -5.70 dBm at typical (-8.89 dBm at slow_cold, -4.08 dBm at
+fast_hot), and one trim step reached 40 dBc or more on all of 1,000 random
+imbalances within +-4 deg and +-1 dB (least 46.2 dBc). Each record in
+doc/records names the command and corner that made it and its comparison
+with one whole-macro run.
 
 ## 2. Pins
 
@@ -139,14 +155,16 @@ time and then signoff/pending.
 One whole-macro run at typical (bench ssb, 10.4 ns of transient at 10.5 GHz
 input, extracted core) took 44.2 s of CPU time, measured with `signoff sim
 signoff/roamix.toml ssb --corner tt -j 1` on commit 03d8236 with nothing
-else running. The whole of `.ci/run` on commit 6a88391 took 1,149 s (19.2
-minutes) on 8 cores and 138.6 CPU minutes (8,229 s user and 88 s system,
+else running. The whole of `.ci/run` on commit 3442f8f took 1,261 s (21.0
+minutes) on 8 cores and 145.7 CPU minutes (8,667 s user and 76 s system,
 from `/usr/bin/time` around it), inside the budget of 150 CPU minutes for
-all of CI but over the aim of 120. The same CI on commit 03d8236, whose
-benches are the same, took 159.7 CPU minutes (9,483 s user and 97 s
-system), so the CPU time of one run varies by about 15 % on this machine and
-the margin to 150 is not secure. Most of it is the 15 trim commands (about 6
-CPU minutes each: the code-step sweep and six whole-macro runs of one
-baseband period) and the six wake-up runs (about 4 CPU minutes each). Each
-bench's time-out in the configurations is twice its longest run in a whole
-sign-off run.
+all of CI but over the aim of 120. The runs before it took 138.6 CPU
+minutes (commit 6a88391) and 159.7 (commit 03d8236) with the same circuits
+and without the model bench, so the CPU time of one run varies by about
+15 % on this machine and the margin to 150 is not secure. Most of it is the
+15 trim commands (about 5 CPU minutes each: the code-step replica at about
+14 codes and six whole-macro runs of one baseband period), the six wake-up
+runs (about 2.5 to 3 CPU minutes each at the 3 ps step) and the model bench
+(about 2.5 CPU minutes a corner: the LO chain, three signal-path runs and
+one whole-macro run). Each bench's time-out in the configurations is twice
+its longest run in a whole sign-off run.
