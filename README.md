@@ -32,7 +32,8 @@ on it. The datasheet is doc/datasheet.rst.
 
 The figures below come from `.ci/run` in a fresh clone of commit 3442f8f on
 2026-12-20 (8 cores), which ran `signoff run` on signoff/core.toml and on
-signoff/roamix.toml, both SIGNOFF PASS, and are copied from the spec tables
+signoff/roamix.toml, both SIGNOFF PASS (a second run on commit 3a06a54, which
+changed documents, pending and one time-out, gave the same figures), and are copied from the spec tables
 that run left in build/signoff/*/spec. Each is the worst value over the
 row's corners, `at` points and mismatch samples. The LO core (divider and LO
 buffers) was simulated from its extracted layout in every row; the bias,
@@ -157,11 +158,13 @@ input, extracted core) took 44.2 s of CPU time, measured with `signoff sim
 signoff/roamix.toml ssb --corner tt -j 1` on commit 03d8236 with nothing
 else running. The whole of `.ci/run` on commit 3442f8f took 1,261 s (21.0
 minutes) on 8 cores and 145.7 CPU minutes (8,667 s user and 76 s system,
-from `/usr/bin/time` around it), inside the budget of 150 CPU minutes for
-all of CI but over the aim of 120. The runs before it took 138.6 CPU
-minutes (commit 6a88391) and 159.7 (commit 03d8236) with the same circuits
-and without the model bench, so the CPU time of one run varies by about
-15 % on this machine and the margin to 150 is not secure. Most of it is the
+from `/usr/bin/time` around it), and on commit 3a06a54, with the same
+benches, 1,308 s and 150.1 CPU minutes (8,926 s user and 77 s system). The
+budget of 150 CPU minutes for all of CI is therefore met on one run and
+missed by 3 s on the other, and the aim of 120 is not met. The runs before
+them took 138.6 CPU minutes (commit 6a88391) and 159.7 (commit 03d8236)
+with the same circuits and without the model bench, so the CPU time of one
+run varies by up to about 15 % on this machine. Most of it is the
 15 trim commands (about 5 CPU minutes each: the code-step replica at about
 14 codes and six whole-macro runs of one baseband period), the six wake-up
 runs (about 2.5 to 3 CPU minutes each at the 3 ps step) and the model bench
