@@ -9,8 +9,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from roamix.measure import sideband_fit  # noqa: E402
 from roamix.netlist import npn_devices  # noqa: E402
-from roamix.spice import run_ngspice  # noqa: E402
+from roamix.spice import read_wrdata, run_ngspice  # noqa: E402
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 TOP = os.path.join(ROOT, "circuit", "roamix.spice")
@@ -96,14 +97,29 @@ def stimulus():
         return handle.read()
 
 
-def thermal_nodesets(netlist, stimulus_text):
-    """A .nodeset line for each HBT of the macro, its self-heating node at zero rise.
+def thermal_nodesets(netlist, stimulus_text, tops=("xdut",)):
+    """A .nodeset line for each HBT below the top-level instances, its self-heating node at zero rise.
 
     The devices are listed from the cell netlist, so the names follow an
     extracted core as well as the schematic.
     """
-    devices = npn_devices([netlist, TOP], stimulus_text)
+    devices = [device for top in tops
+               for device in npn_devices([netlist, TOP], stimulus_text, top=top)]
     return "\n".join(f".nodeset v({device.path}.t)=0" for device in devices)
+
+
+def wave_lines(name):
+    """Control lines that write the differential output to the file name."""
+    return "\n".join(["let vout = v(outp) - v(outn)", "set wr_singlescale",
+                      "set wr_vecnames", f"wrdata {name} vout"])
+
+
+def output_sidebands(folder, wave):
+    """(wanted, image) of the 120 MHz tone on 5.25 GHz in a wave file of wave_lines()."""
+    data = read_wrdata(os.path.join(folder, wave), ["vout"])
+    # one baseband period from 2 ns, fitted with the LO harmonics' tones
+    _, wanted, image = sideband_fit(data["time"], data["vout"], 5.25e9, 120e6, 2e-9)
+    return wanted, image
 
 
 def dummy_nodesets(devices):
@@ -141,10 +157,7 @@ Vpd   pd   0 0
 pre_osdi {osdi}
 save v(outp) v(outn)
 tran 1p {stop:.5g} 0 {step}
-let vout = v(outp) - v(outn)
-set wr_singlescale
-set wr_vecnames
-wrdata {wave} vout
+{wave_lines}
 .endc
 .end
 """
@@ -172,7 +185,7 @@ def model_deck(folder, name, parameters, vdd, abb, ph, gn, stop, step="2p",
         title=f"abb {abb:g} V, codes {ph} {gn}", vdd=vdd, fclk=fclk, fbb=fbb, abb=abb,
         ph=ph, gn=gn, stimulus=model_stimulus(), osdi=OSDI, stop=stop, step=step,
         parameters=" ".join(f"{key}={value:.6g}" for key, value in parameters.items()),
-        wave=f"{name}.txt")
+        wave_lines=wave_lines(f"{name}.txt"))
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
     return f"{name}.sp"

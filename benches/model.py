@@ -7,11 +7,11 @@ import os
 import sys
 
 import numpy as np
-from common import TOP, Context, model_deck, stimulus, thermal_nodesets
+from common import (Context, model_deck, output_sidebands, stimulus, thermal_nodesets,
+                    wave_lines)
 
-from roamix.measure import dbm_from_peak, sideband_fit
+from roamix.measure import dbm_from_peak
 from roamix.model import harmonics, rapp_fit, sidebands, source_expression, thevenin
-from roamix.netlist import npn_devices
 from roamix.spice import Session, read_wrdata
 from roamix.trim import codes, imbalance
 import steps
@@ -115,7 +115,6 @@ Rload outp outn 100
 """
 
 
-
 def code_sources(code):
     lines = []
     for trim in ("ph", "gn"):
@@ -123,18 +122,6 @@ def code_sources(code):
             level = "{vdd}" if (code >> bit) & 1 else "0"
             lines.append(f"V{trim}{bit}  {trim}{bit} 0 {level}")
     return "\n".join(lines)
-
-
-def nodesets(context, body, tops):
-    devices = []
-    for top in tops:
-        devices += npn_devices([context.netlist, TOP], body, top=top)
-    return "\n".join(f".nodeset v({device.path}.t)=0" for device in devices)
-
-
-def wave_text(name):
-    return "\n".join(["let vout = v(outp) - v(outn)", "set wr_singlescale",
-                      "set wr_vecnames", f"wrdata {name} vout"])
 
 
 # -----------------------------------------------------------------------------
@@ -177,23 +164,17 @@ class SignalPath:
                         f"Rlo{net[2:]}  s{node} {node} {R_LOBUF}"]
         self.body = SIGNAL_PATH.replace("{lo_sources}", "\n".join(sources)).replace(
             "{codes}", code_sources(CODE))
-        self.nodesets = nodesets(context, self.body, ["xbias", "xpath"])
+        self.nodesets = thermal_nodesets(context.netlist, self.body, tops=("xbias", "xpath"))
 
     def run(self, abb, number):
         wave = f"path_{number}.txt"
         body = "\n".join([MACRO_PARAMS.format(fclk=F_CLK, fbb=F_BB, abb=abb, code=CODE),
                           self.body, self.nodesets, ".control", "save v(outp) v(outn)",
-                          f"tran 1p {T_STOP:.5g} 0 {MAX_STEP}", wave_text(wave), ".endc"])
+                          f"tran 1p {T_STOP:.5g} 0 {MAX_STEP}", wave_lines(wave), ".endc"])
         deck = self.context.deck(f"path_{number}.sp",
                                  f"roamix signal path, abb = {abb:g} V", body, top=True)
         self.context.run(deck, minutes=6)
-        return fit(self.context.dir, wave)
-
-
-def fit(folder, wave):
-    data = read_wrdata(os.path.join(folder, wave), ["vout"])
-    _, wanted, image = sideband_fit(data["time"], data["vout"], F_LO, F_BB, T_START)
-    return wanted, image
+        return output_sidebands(self.context.dir, wave)
 
 
 def code_steps(context):
@@ -213,10 +194,10 @@ def whole_macro(context):
     body = "\n".join([MACRO_PARAMS.format(fclk=F_CLK, fbb=F_BB, abb=COMPARE, code=CODE),
                       macro, thermal_nodesets(context.netlist, macro),
                       ".control", "save v(outp) v(outn)",
-                      f"tran 1p {T_STOP:.5g} 0 {MAX_STEP}", wave_text("macro.txt"), ".endc"])
+                      f"tran 1p {T_STOP:.5g} 0 {MAX_STEP}", wave_lines("macro.txt"), ".endc"])
     deck = context.deck("macro.sp", f"roamix whole macro, abb = {COMPARE:g} V", body)
     context.run(deck, minutes=6)
-    return fit(context.dir, "macro.txt")
+    return output_sidebands(context.dir, "macro.txt")
 
 
 # -----------------------------------------------------------------------------
@@ -227,7 +208,7 @@ def model_run(context, parameters):
     deck = model_deck(context.dir, "model", parameters, context.vdd, COMPARE, CODE, CODE,
                       T_STOP, MAX_STEP, F_CLK, F_BB)
     context.run(deck, minutes=2)
-    return fit(context.dir, "model.txt")
+    return output_sidebands(context.dir, "model.txt")
 
 
 # -----------------------------------------------------------------------------

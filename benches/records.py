@@ -12,18 +12,18 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
-from common import ROOT, commit_label, model_deck, stimulus, thermal_nodesets
+from common import (ROOT, commit_label, model_deck, output_sidebands, stimulus,
+                    thermal_nodesets, wave_lines)
 
-from roamix.measure import dbm_from_peak, sideband_fit
+from roamix.measure import dbm_from_peak
 from roamix.model import op1db, read_parameters
-from roamix.spice import read_measures, read_wrdata, run_ngspice
+from roamix.spice import read_measures, run_ngspice
 from roamix.trim import codes, imbalance
 
 CORNERS    = ["tt", "slow_cold", "fast_hot"]
 VDD        = {"tt": 2.5, "slow_cold": 2.375, "fast_hot": 2.625}
 PARAMETERS = ["flo", "gain", "vsat", "smooth", "gimb_db", "phimb_deg",
               "phase_step_deg", "gain_step_db"]
-F_LO       = 5.25e9
 F_BB       = 120e6
 T_START    = 2e-9
 T_STOP     = T_START + 1 / F_BB + 50e-12
@@ -69,10 +69,9 @@ class Model:
         deck = model_deck(self.folder, name, {**self.params, **extra}, self.vdd, abb, ph, gn,
                           T_STOP)
         run_ngspice(deck, self.folder, timeout_s=120)
-        data = read_wrdata(os.path.join(self.folder, f"{name}.txt"), ["vout"])
+        sidebands = output_sidebands(self.folder, f"{name}.txt")
         os.remove(os.path.join(self.folder, f"{name}.txt"))
-        _, wanted, image = sideband_fit(data["time"], data["vout"], F_LO, F_BB, T_START)
-        return wanted, image
+        return sidebands
 
     def many(self, jobs):
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -91,14 +90,11 @@ def transistor_run(runs, name, abb, ph, gn):
         f".param fclk=10.5e9 fbb={F_BB:g} abb={abb:g} ph={ph} gn={gn}",
         "Vpd pd 0 0", macro, thermal_nodesets(os.path.join(folder, "cells.spice"), macro),
         ".control", "save v(outp) v(outn)", f"tran 1p {T_STOP:.5g} 0 2p",
-        "let vout = v(outp) - v(outn)", "set wr_singlescale", "set wr_vecnames",
-        f"wrdata {name}.txt vout", ".endc", ".end"])
+        wave_lines(f"{name}.txt"), ".endc", ".end"])
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(body + "\n")
     run_ngspice(f"{name}.sp", folder, timeout_s=1200)
-    data = read_wrdata(os.path.join(folder, f"{name}.txt"), ["vout"])
-    _, wanted, image = sideband_fit(data["time"], data["vout"], F_LO, F_BB, T_START)
-    return wanted, image
+    return output_sidebands(folder, f"{name}.txt")
 
 
 def suppression(wanted, image):
@@ -142,7 +138,7 @@ def power(runs, output):
         failures.append("transistor check: FAIL, no OP1dB at tt to compare with")
     else:
         model = Model(os.path.join(runs, "power", "check"), parameters(runs, "tt"), VDD["tt"])
-        model_level = dbm_from_peak(abs(model.many([("check", check, 16, 16, {})])[0][0]))
+        model_level = dbm_from_peak(abs(model.one(("check", check, 16, 16, {}))[0]))
         wanted, _ = transistor_run(runs, "power_check", check, 16, 16)
         transistor_level = dbm_from_peak(abs(wanted))
         summary.append(f"transistor check at tt, abb {check} V, codes 16 16: model "
