@@ -158,10 +158,12 @@ input, extracted core) took 44.2 s of CPU time, measured with `signoff sim
 signoff/roamix.toml ssb --corner tt -j 1` on commit 03d8236 with nothing
 else running. The whole of `.ci/run` on commit 3442f8f took 1,261 s (21.0
 minutes) on 8 cores and 145.7 CPU minutes (8,667 s user and 76 s system,
-from `/usr/bin/time` around it), and on commit 3a06a54, with the same
-benches, 1,308 s and 150.1 CPU minutes (8,926 s user and 77 s system). The
-budget of 150 CPU minutes for all of CI is therefore met on one run and
-missed by 3 s on the other, and the aim of 120 is not met. The runs before
+from `/usr/bin/time` around it), on commit 3a06a54, with the same
+benches, 1,308 s and 150.1 CPU minutes (8,926 s user and 77 s system), and
+on commit 3779586, which only shares three bench helpers, 1,201 s and 140.4
+CPU minutes (8,352 s user and 73 s system), with the same figures in all
+three. The budget of 150 CPU minutes for all of CI is therefore met on two
+runs and missed by 3 s on one, and the aim of 120 is not met. The runs before
 them took 138.6 CPU minutes (commit 6a88391) and 159.7 (commit 03d8236)
 with the same circuits and without the model bench, so the CPU time of one
 run varies by up to about 15 % on this machine. Most of it is the
