@@ -1,19 +1,74 @@
 # =============================================================================
 # Makefile : roamix benches, tests and sign-off
 # =============================================================================
-PYTHON   ?= python3
-PDK_ROOT ?= /opt/pdk
-KIT      := $(PDK_ROOT)/ihp-sg13g2
-BLOCKS   := $(wildcard benches/blocks/*.sp)
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT   ?= /opt/pdk
+KIT        := $(PDK_ROOT)/ihp-sg13g2
+BLOCKS     := $(wildcard benches/blocks/*.sp)
 
 export PDK := ihp-sg13g2
+export PYTHON_EXE
 
-.PHONY: all kit blocks ssb model records record_model record_power record_map record_yield quadseeds attribution ft_table stationarity layout layout_png extract crossed figures test unit signoff clean
+# one thread for numpy too, since every bench already runs beside others
+export OPENBLAS_NUM_THREADS := 1
+
+.PHONY: all python kit blocks ssb model records record_model record_power record_map record_yield quadseeds attribution ft_table stationarity floor floor_step layout layout_png extract crossed figures test unit signoff clean
 
 all: kit blocks ssb
 
+# Python packages
+# Each line of requirements.txt is a distribution name with an optional
+# least version. The distribution names are also the module names, so the
+# check needs no table.
+define PYTHON_CHECK
+import importlib.metadata as metadata, re
+
+def release(text):
+    return tuple(int(part) for part in re.findall(r"[0-9]+", text)[:3])
+
+missing = []
+for line in open("requirements.txt"):
+    match = re.match(r"\s*([A-Za-z0-9_.-]+)\s*(?:>=\s*([0-9.]+))?", line)
+    if not match:
+        continue
+    name, least = match.groups()
+    try:
+        version = metadata.version(name)
+    except metadata.PackageNotFoundError:
+        missing.append(name)
+        continue
+    if least and release(version) < release(least):
+        missing.append(f"{name}>={least} (has {version})")
+print(", ".join(missing))
+endef
+export PYTHON_CHECK
+
+# signoff starts the benches with the python3 on PATH, so that one must hold
+# the packages too. It is checked, not installed into, when it is not $(PYTHON).
+python:
+	@command -v $(PYTHON) >/dev/null || { echo "missing tool: $(PYTHON)"; exit 1; }
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "$(PYTHON) is older than Python 3.11"; exit 1; }
+	@missing=$$($(PYTHON) -c "$$PYTHON_CHECK") || exit 1; \
+	if [ -n "$$missing" ]; then \
+	  echo "$(PYTHON) lacks $$missing: installing requirements.txt"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt || { \
+	    echo "could not install $$missing into $(PYTHON); run: $(PYTHON) -m pip install -r requirements.txt"; \
+	    echo "or, where that Python is the system's: python3 -m venv ENV && . ENV/bin/activate && make"; \
+	    exit 1; }; \
+	fi
+	@command -v python3 >/dev/null || { echo "missing tool: python3 (signoff runs the benches with it)"; exit 1; }
+	@if [ "$$(python3 -c 'import sys; print(sys.prefix)')" != "$$($(PYTHON) -c 'import sys; print(sys.prefix)')" ]; then \
+	  missing=$$(python3 -c "$$PYTHON_CHECK") || exit 1; \
+	  if [ -n "$$missing" ]; then \
+	    echo "python3 on PATH ($$(command -v python3)) lacks $$missing, and signoff runs the benches with it;"; \
+	    echo "activate the environment of $(PYTHON), or run: python3 -m pip install -r requirements.txt"; \
+	    exit 1; \
+	  fi; \
+	fi
+
 # kit and tools
-kit:
+kit: python
 	@test -d $(KIT)/libs.tech/ngspice/models || { echo "no IHP SG13G2 kit under $(KIT)"; exit 1; }
 	@for tool in ngspice openvaf signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
@@ -76,8 +131,22 @@ ft_table: kit
 stationarity: kit
 	$(PYTHON) benches/stationarity.py
 
+# settling floor of the suppression readings, outside CI (writes doc/floors.csv)
+FLOOR := build/floor
+floor: kit extract
+	signoff sim benches/floor.toml floor --corner tt --samples 5 -j 4 --out $(FLOOR)/tt
+	signoff sim benches/floor.toml floor --corner slow_cold --samples 3 -j 3 --out $(FLOOR)/slow_cold
+	signoff sim benches/floor.toml floor --corner fast_hot --samples 3 -j 3 --out $(FLOOR)/fast_hot
+	$(PYTHON) benches/floor_table.py $(FLOOR) --write doc/floors.csv "make floor on $$(git rev-parse --short HEAD)"
+
+# the same typical runs at a 2 ps step, compared with the floor runs
+floor_step: floor
+	FLOOR_STEP=2p signoff sim benches/floor.toml floor --corner tt --samples 5 -j 4 --out $(FLOOR)_2p/tt
+	for start in 2 4.5 6; do $(PYTHON) benches/floor_table.py compare $(FLOOR)/tt $(FLOOR)_2p/tt $$start; done
+
 # drawn LO core (writes build/layout/roamix_core.gds)
-layout:
+layout: python
+	@"$(PYTHON_EXE)" -c "import klayout.db" 2>/dev/null || { echo "no klayout module in $(PYTHON_EXE) (set PYTHON_EXE)"; exit 1; }
 	$(PYTHON) layout/roamix_core.py
 
 # picture of the drawn core for the documents
@@ -111,7 +180,7 @@ figures: kit extract
 
 test: unit signoff
 
-unit:
+unit: python
 	$(PYTHON) -m pytest -q tests
 
 signoff: kit extract model

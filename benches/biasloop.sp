@@ -12,7 +12,7 @@ Vpdb  pdb  0 {vdd}
 Vprobe pgb pga dc 0 ac 1
 Iinj   0   pgb dc 0 ac 0
 Xloop  vcc 0 pd pdb pga pgb ilo isig roamix_bias_loop
-Xlines vcc 0 pd pdb pgb ilo isig nlo nsig vcm vlob roamix_bias_lines
+Xlines vcc 0 pd pdb pgb ilo isig nlr nlr nsr nsr nlo nsig vcm vlob roamix_bias_lines
 
 * tail loads on both lines, as in the macro
 Vdl   dl 0 1.0

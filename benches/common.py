@@ -16,6 +16,7 @@ from roamix.spice import read_wrdata, run_ngspice  # noqa: E402
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 TOP = os.path.join(ROOT, "circuit", "roamix.spice")
 STIMULUS = os.path.join(ROOT, "benches", "macro.inc")
+DIVIDER_STATE = os.path.join(ROOT, "benches", "divider_state.inc")
 
 
 class Context:
@@ -91,10 +92,18 @@ def write_spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
-def stimulus():
-    """The whole-macro stimulus, read once so that a deck can carry it inline."""
-    with open(STIMULUS) as handle:
-        return handle.read()
+def stimulus(state=True):
+    """The whole-macro stimulus, read once so that a deck can carry it inline.
+
+    state adds the divider's start state, which active runs need and
+    power-down runs must leave out.
+    """
+    files = [STIMULUS, DIVIDER_STATE] if state else [STIMULUS]
+    text = ""
+    for path in files:
+        with open(path) as handle:
+            text += handle.read().rstrip() + "\n\n"
+    return text
 
 
 def thermal_nodesets(netlist, stimulus_text, tops=("xdut",)):

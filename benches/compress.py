@@ -8,7 +8,7 @@ import sys
 
 from common import Context, stimulus, thermal_nodesets
 
-from roamix.measure import compression_db, dbm_from_peak, secant_search, sideband_fit
+from roamix.measure import compression_db, dbm_from_peak, sideband_fit
 from roamix.spice import read_wrdata
 
 F_LO        = 5.25e9
@@ -20,11 +20,90 @@ TOLERANCE   = 0.05
 ABB_SMALL   = 0.01
 ABB_MAX     = 0.35
 SEARCH_RUNS = 6
+MAX_STEP    = "3p"      # wanted tone within 0.01 dB of 2 ps in the typical floor runs
+
+# first search drive: the small-signal drive plus the compression the level
+# plan expects at -10 dBm (at most about 0.6 dB, at slow_cold)
+EXPECTED_DB = 0.4
 
 
 class Unreachable(Exception):
     pass
 
+
+# -----------------------------------------------------------------------------
+# Drive search
+# -----------------------------------------------------------------------------
+
+def compression_step(points, gain, target):
+    """Drive change (dB) from the last point that puts the output on target.
+
+    points holds (drive_dbv, level_dbm) of the runs so far. The compression
+    c = gain + drive - level is taken to grow as 10 ** (growth * drive / 10),
+    with growth 1 (a third-order term) from one point, or fitted through
+    the last two where both compress. Where the model has no drive for the
+    target, the step is the level error, as if compression stopped growing.
+    """
+    drive, level = points[-1]
+    compression = gain + drive - level
+    error = target - level
+    if not compression > 0:
+        return error
+    growth = 1.0
+    if len(points) > 1:
+        before = gain + points[-2][0] - points[-2][1]
+        if before > 0 and points[-2][0] != drive:
+            fitted = 10 * math.log10(compression / before) / (drive - points[-2][0])
+            if fitted > 0:
+                growth = fitted
+
+    def miss(step):
+        return step - compression * (10 ** (growth * step / 10) - 1) - error
+
+    # miss() rises to its peak and then falls, so the root below the peak is bisected
+    peak = 10 / growth * math.log10(10 / (compression * growth * math.log(10)))
+    low = min(error, 0.0) - compression - 1
+    high = max(peak, 0.0) if error > 0 else 0.0
+    if miss(high) < 0:
+        return error
+    for _ in range(60):
+        middle = (low + high) / 2
+        if miss(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def drive_search(level_at, gain, limit_dbv, target=TARGET_DBM, tolerance=TOLERANCE,
+                 runs=SEARCH_RUNS, expected_db=EXPECTED_DB):
+    """Return (drive_dbv, level_dbm, runs) with the level within tolerance of target.
+
+    level_at(drive_dbv) runs the macro at that drive. The drive never
+    exceeds limit_dbv, and a level still short of the target there raises
+    Unreachable.
+    """
+    if not all(math.isfinite(value) for value in (gain, limit_dbv, target, expected_db)):
+        raise ValueError("gain, drive limit, target and expected compression must be finite")
+    drive = min(target - gain + expected_db, limit_dbv)
+    points = []
+    for _ in range(runs):
+        level = level_at(drive)
+        if not math.isfinite(level):
+            raise ValueError(f"output level {level} at {drive:.3f} dBV")
+        points.append((drive, level))
+        if abs(level - target) <= tolerance:
+            return drive, level, len(points)
+        if drive >= limit_dbv and level < target:
+            raise Unreachable(level)
+        drive = min(drive + compression_step(points, gain, target), limit_dbv)
+    raise ValueError(f"no drive within {tolerance} dB of {target} dBm in {runs} runs "
+                     f"(last {points[-1][1]:.3f} dBm at {points[-1][0]:.3f} dBV)")
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
 
 class Bench:
     def __init__(self, context):
@@ -43,7 +122,7 @@ class Bench:
             self.nodesets,
             ".control",
             "save v(outp) v(outn)",
-            f"tran 1p {T_STOP:g} 0 2p",
+            f"tran 1p {T_STOP:g} 0 {MAX_STEP}",
             "let vout = v(outp) - v(outn)",
             "set wr_singlescale",
             "set wr_vecnames",
@@ -52,7 +131,7 @@ class Bench:
         ])
         deck = self.context.deck(f"compress_{number}.sp",
                                  f"roamix wanted sideband at abb = {abb:.6g} V", body)
-        self.context.run(deck, minutes=5)
+        self.context.run(deck, minutes=12)
         wave = read_wrdata(os.path.join(self.context.dir, f"compress_{number}.txt"), ["vout"])
         # one baseband period, fitted with the LO harmonics' tones
         _, wanted, _ = sideband_fit(wave["time"], wave["vout"], F_LO, F_BB, T_START)
@@ -61,28 +140,18 @@ class Bench:
         print(f"run {number}: abb {abb:.5f} V, output {level:.3f} dBm")
         return level
 
-    def searched(self, abb):
-        # The secant may step past full scale. It is held at ABB_MAX there,
-        # and a level still short of the target at ABB_MAX ends the search.
-        if not abb > 0:
-            raise ValueError(f"the search asked for a drive of {abb} V")
-        level = self.output_dbm(min(abb, ABB_MAX))
-        if abb >= ABB_MAX and level < TARGET_DBM - TOLERANCE:
-            raise Unreachable(level)
-        return level
-
 
 def main():
-    bench = Bench(Context())
+    context = Context()
+    bench = Bench(context)
 
     small = bench.output_dbm(ABB_SMALL)
     gain = small - 20 * math.log10(ABB_SMALL)
     print(f"small-signal gain: {gain:.3f} dB (output dBm over 20 log10 abb)")
 
-    first = 10 ** ((TARGET_DBM - gain) / 20)
     try:
-        abb, level, _ = secant_search(bench.searched, TARGET_DBM, first,
-                                      first * 10 ** (0.5 / 20), TOLERANCE, SEARCH_RUNS - 2)
+        drive, level, runs = drive_search(lambda dbv: bench.output_dbm(10 ** (dbv / 20)), gain,
+                                          20 * math.log10(ABB_MAX))
     except Unreachable as short:
         print(f"FAIL: {TARGET_DBM:g} dBm is not reached even at abb = {ABB_MAX} V "
               f"(beyond full scale): output {short.args[0]:.3f} dBm")
@@ -91,12 +160,11 @@ def main():
         print(f"FAIL: no drive found for {TARGET_DBM:g} dBm: {problem}")
         return 1
 
-    drive = min(abb, ABB_MAX)
-    compression = compression_db(gain, 20 * math.log10(drive), level)
-    print(f"searched in {len(bench.runs) - 1} runs")
+    compression = compression_db(gain, drive, level)
+    print(f"searched in {runs} runs from an expected compression of {EXPECTED_DB:g} dB")
     print(f"compression_db = {compression:.3f}")
     print(f"output_dbm = {level:.3f}")
-    print(f"drive_v = {drive:.5f}")
+    print(f"drive_v = {10 ** (drive / 20):.5f}")
     return 0
 
 

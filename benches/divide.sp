@@ -49,9 +49,11 @@ Xcwqn loqn 0 cparasitic c=30f
 .ic v(xcore.latch_ip)={vdd-0.05} v(xcore.latch_in)={vdd-0.33}
 +   v(xcore.latch_qp)={vdd-0.05} v(xcore.latch_qn)={vdd-0.33}
 
+* a 3 ps step read within 0.007 deg and 3e-5 of ratio of 2 ps (slow_cold,
+* 9.5 GHz, three samples) for 30 % less CPU
 .control
 save v(loip) v(loin) v(loqp) v(loqn)
-tran 1p 6n 0 2p
+tran 1p 6n 0 3p
 let lo_i = v(loip) - v(loin)
 let lo_q = v(loqp) - v(loqn)
 set wr_singlescale

@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from common import commit_label  # noqa: E402
-from roamix.measure import cycle_envelope, dbm_from_peak, tone_fit  # noqa: E402
+from wakeup import FINAL_SPAN, T_ENTRIES, T_RELEASE  # noqa: E402
+from roamix.measure import HARMONICS, OFFSETS, cycle_envelope, dbm_from_peak, output_tones  # noqa: E402
 from roamix.spice import read_measures, read_raw, read_wrdata  # noqa: E402
 
 FIGURE_DIR    = ROOT / "doc" / "figures"
@@ -32,14 +33,6 @@ T_WINDOW      = 2e-9
 F_SPAN        = 20e9
 FLOOR_DBM     = -100.0
 
-# tone fit, as the ssb bench sets it
-FIT_HARMONICS = (1, 3, 7)
-FIT_OFFSETS   = range(-4, 5)
-
-# wake-up timing, as benches/wakeup.py sets it
-T_RELEASE     = 2.05e-9
-T_ENTRY       = 42.1e-9
-FINAL_SPAN    = 10e-9
 TOL_DB        = 1.0
 
 # quadrature seeds
@@ -197,10 +190,10 @@ def spectrum_figure(out, commit, path):
     # leaks the wanted tone's negative-frequency half about -49 dBc into
     # every bin near the carrier. The tones are fitted jointly instead, as
     # the ssb bench does.
-    tones = [(n, k) for n in FIT_HARMONICS for k in FIT_OFFSETS]
+    fitted = output_tones(wave["time"], wave["vout"], F_LO, F_BB, T_WINDOW)
+    tones = list(fitted)
     fit_frequency = np.array([n * F_LO + k * F_BB for n, k in tones])
-    _, phasors = tone_fit(wave["time"], wave["vout"], fit_frequency, T_WINDOW, 1 / F_BB)
-    fit = {tone: dbm_from_peak(abs(value)) for tone, value in zip(tones, phasors)}
+    fit = {tone: dbm_from_peak(abs(value)) for tone, value in fitted.items()}
     fit_suppression = fit[(1, -1)] - fit[(1, 1)]
     if abs(fit_suppression - suppression) > 0.01:
         raise RuntimeError(f"tone fit gives {fit_suppression:.2f} dBc where the bench "
@@ -232,8 +225,9 @@ def spectrum_figure(out, commit, path):
     axes.grid(alpha=0.3)
     command = f"signoff sim signoff/roamix.toml ssb --corner tt -j 1 --out {out}"
     text = caption(command, "tt", netlist_kind(folder), commit)
-    text += ("\none baseband period from 2 ns, tones at (1, 3, 7) x 5.25 GHz + k x 120 MHz fitted "
-             f"jointly (k = -4 to 4), {suppression:.2f} dBc")
+    harmonics = ", ".join(str(n) for n in HARMONICS)
+    text += (f"\none baseband period from 2 ns, tones at ({harmonics}) x 5.25 GHz + k x 120 MHz "
+             f"fitted jointly (k = {min(OFFSETS)} to {max(OFFSETS)}), {suppression:.2f} dBc")
     return save(figure, text, path)
 
 
@@ -244,18 +238,22 @@ def wakeup_figure(out, commit, path):
         folder = run_folder(out, "wakeup", f"tt_temp_{temp}")
         netlists.add(netlist_kind(folder))
         wake_ns = log_value(folder / "command.log", "wake_ns")
-        wave = read_raw(folder / "wakeup.raw")
+        # the bench's late run, where it needed one, is the judged one
+        late = (folder / "wakeup_late.raw").is_file()
+        entry = T_ENTRIES[1] if late else T_ENTRIES[0]
+        raw = folder / ("wakeup_late.raw" if late else "wakeup.raw")
+        wave = read_raw(raw)
         if not {"time", "v(outp)", "v(outn)"} <= wave.keys():
-            raise ValueError(f"{folder}/wakeup.raw: no time, v(outp) or v(outn)")
+            raise ValueError(f"{raw}: no time, v(outp) or v(outn)")
         vout = wave["v(outp)"] - wave["v(outn)"]
-        t_mid, amplitude = cycle_envelope(wave["time"], vout, F_WANTED, T_RELEASE, T_ENTRY)
-        level, final = relative_db(t_mid, amplitude, T_ENTRY - FINAL_SPAN, T_ENTRY)
-        traces.append((temp, t_mid, level, final, wake_ns))
+        t_mid, amplitude = cycle_envelope(wave["time"], vout, F_WANTED, T_RELEASE, entry)
+        level, final = relative_db(t_mid, amplitude, entry - FINAL_SPAN, entry)
+        traces.append((temp, t_mid, level, final, wake_ns, entry))
     if len(netlists) != 1:
         raise ValueError(f"the wake-up runs differ in netlist: {sorted(netlists)}")
 
     figure, axes = new_figure()
-    for (temp, t_mid, level, final, wake_ns), color in zip(traces, ("tab:blue", "tab:red")):
+    for (temp, t_mid, level, final, wake_ns, _), color in zip(traces, ("tab:blue", "tab:red")):
         axes.plot(t_mid * 1e9, level, color=color, linewidth=1,
                   label=f"{temp} C, final {final * 1e3:.0f} mV peak, wake {wake_ns:.1f} ns")
         axes.axvline(T_RELEASE * 1e9 + wake_ns, color=color, linestyle=":", linewidth=1)
@@ -263,7 +261,8 @@ def wakeup_figure(out, commit, path):
     axes.axvline(T_RELEASE * 1e9, color="gray", linewidth=0.8)
     axes.annotate("PD release 2.05 ns", (T_RELEASE * 1e9, -38), xytext=(4, 0),
                   textcoords="offset points", fontsize=8)
-    axes.set_xlim(0, T_ENTRY * 1e9)
+    entry = max(trace[-1] for trace in traces)
+    axes.set_xlim(0, entry * 1e9)
     axes.set_ylim(-40, 3)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("wanted tone against final level (dB)")
@@ -272,7 +271,8 @@ def wakeup_figure(out, commit, path):
     axes.legend(loc="lower right", fontsize=8)
     command = f"signoff sim signoff/roamix.toml wakeup --corner tt -j 2 --out {out}"
     text = caption(command, "tt at -20 and 85 C", netlists.pop(), commit)
-    text += "\nwake time as the bench prints it (dotted), final level the mean of 32.1 to 42.1 ns"
+    text += ("\nwake time as the bench prints it (dotted), final level the mean of the last "
+             f"{FINAL_SPAN * 1e9:.2f} ns before PD entry")
     return save(figure, text, path)
 
 

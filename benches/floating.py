@@ -62,7 +62,7 @@ end
 .endc
 """
     deck = context.deck("floating.sp", "roamix HBT base paths in power-down, pins open", body)
-    log = context.run(deck, minutes=5)
+    log = context.run(deck, minutes=6)
 
     paths = {}
     for node, text in IMPEDANCE.findall(log):

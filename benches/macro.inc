@@ -1,5 +1,5 @@
 * =============================================================================
-* macro.inc : whole-macro stimulus, load and divider state
+* macro.inc : whole-macro stimulus and load
 * =============================================================================
 * The including deck sets fclk, fbb, abb, ph, gn and drives pd.
 
@@ -39,7 +39,3 @@ Rload outp outn 100
 
 * the PTAT loop also has a zero-current solution: start the operating point near the live one
 .nodeset v(xdut.xbias.pg)={vdd - 1.02}
-
-* divider state, since an operating point leaves the latches metastable
-.ic v(xdut.xcore.latch_ip)={vdd-0.05} v(xdut.xcore.latch_in)={vdd-0.33}
-+   v(xdut.xcore.latch_qp)={vdd-0.05} v(xdut.xcore.latch_qn)={vdd-0.33}

@@ -12,6 +12,7 @@ roamix single-sideband output, whole macro, mid codes
 
 Vpd   pd   0 0
 .include macro.inc
+.include divider_state.inc
 
 .control
 save v(outp) v(outn) i(Vcc)

@@ -5,7 +5,7 @@
 import os
 import sys
 
-from common import PDK, ROOT, STIMULUS, TOP, write_spiceinit
+from common import DIVIDER_STATE, PDK, ROOT, STIMULUS, TOP, write_spiceinit
 from roamix.measure import sideband_suppression
 from roamix.spice import read_wrdata, run_ngspice
 
@@ -32,6 +32,7 @@ DECK = """roamix ssb run over two consecutive windows, typical
 .param gn   = 16
 Vpd   pd   0 0
 .include {stimulus}
+.include {state}
 .control
 save v(outp) v(outn)
 tran 1p {stop} 0 2p
@@ -51,7 +52,7 @@ def main():
     with open(os.path.join(work, ".spiceinit"), "a") as handle:
         handle.write(f"setcs sourcepath = ( {PDK}/libs.tech/ngspice/models )\n")
     cells = "\n".join(f".include {ROOT}/circuit/{cell}.spice" for cell in CELLS)
-    deck = DECK.format(cells=cells, top=TOP, stimulus=STIMULUS,
+    deck = DECK.format(cells=cells, top=TOP, stimulus=STIMULUS, state=DIVIDER_STATE,
                        stop=f"{2e-9 + 2 * WINDOW + 0.05e-9:.4e}")
     with open(os.path.join(work, "stationarity.sp"), "w") as handle:
         handle.write(deck)

@@ -14,11 +14,18 @@ import steps
 
 F_LO      = 5.25e9
 F_BB      = 120e6
-T_START   = 2e-9
-MAX_STEP  = "2p"        # 3 ps read a 52.6 dBc end 2.6 dB low
+MAX_STEP  = "3p"        # within -71 dBc of 2 ps on every reading of the typical floor runs
 TRIM_VDD  = 2.5
 TRIM_TEMP = 27
 ENDS      = [(vdd, temp) for vdd in (2.375, 2.625) for temp in (-20, 85)]
+
+# read starts from make floor, each holding the settling error 24.6 dB
+# under its row's limit (40 dBc trimmed, 35 dBc at the ends)
+# The untrimmed reading only feeds the procedure, whose result the trimmed
+# run judges, so it keeps the earliest start.
+READ_UNTRIMMED = 2e-9
+READ_TRIMMED   = 6e-9
+READ_ENDS      = 4.5e-9
 
 # replica codes: zero and span first, then what the choice asks for
 FIRST_CODES    = (0, 15, 16, 31)
@@ -65,8 +72,9 @@ class Trim:
     areas of a few devices are compared to show it.
     """
 
-    def __init__(self, context):
+    def __init__(self, context, step=MAX_STEP):
         self.context = context
+        self.step = step
         self.runs = 0
         self.first_marks = None
         self.stimulus = stimulus()
@@ -76,14 +84,15 @@ class Trim:
         # and the operating point fails, so those nodes start at zero rise.
         self.nodesets = thermal_nodesets(context.netlist, self.stimulus)
 
-    def suppression(self, vdd, temp, ph, gn):
+    def wave(self, vdd, temp, ph, gn, stop):
+        """Run the macro at vdd and temp with codes ph and gn to stop; return (time, vout)."""
         self.runs += 1
         wave = f"trim_run{self.runs}.txt"
         header = self.context.header_at(vdd, temp)
         body = (BODY.replace("{stimulus}", self.stimulus).replace("{nodesets}", self.nodesets)
                 .replace("{marks}", marks()).replace("{wave}", wave).replace("{ph}", str(ph))
-                .replace("{gn}", str(gn)).replace("{step}", MAX_STEP)
-                .replace("{stop}", f"{T_START + 1 / F_BB + 50e-12:.5g}"))
+                .replace("{gn}", str(gn)).replace("{step}", self.step)
+                .replace("{stop}", f"{stop:.5g}"))
         deck = self.context.deck(f"trim_run{self.runs}.sp",
                                  f"roamix trim run {self.runs}: {vdd} V, {temp} C, codes {ph} {gn}",
                                  body, header=header)
@@ -97,8 +106,12 @@ class Trim:
             raise RuntimeError(f"run {self.runs} drew another mismatch: {drawn} "
                                f"against {self.first_marks}")
         data = read_wrdata(os.path.join(self.context.dir, wave), ["vout"])
-        # one baseband period, fitted with the LO harmonics' tones
-        return sideband_fit(data["time"], data["vout"], F_LO, F_BB, T_START)
+        return data["time"], data["vout"]
+
+    def suppression(self, vdd, temp, ph, gn, start):
+        """(suppression_dbc, W, S) from one baseband period read from start."""
+        time, vout = self.wave(vdd, temp, ph, gn, start + 1 / F_BB + 50e-12)
+        return sideband_fit(time, vout, F_LO, F_BB, start)
 
 
 def choose_codes(context, wanted, image):
@@ -137,11 +150,12 @@ def choose_codes(context, wanted, image):
 def main():
     context = Context()
     trim = Trim(context)
-    untrimmed, wanted, image = trim.suppression(TRIM_VDD, TRIM_TEMP, 16, 16)
+    untrimmed, wanted, image = trim.suppression(TRIM_VDD, TRIM_TEMP, 16, 16, READ_UNTRIMMED)
     result, phase_codes, gain_codes = choose_codes(context, wanted, image)
-    trimmed, _, _ = trim.suppression(TRIM_VDD, TRIM_TEMP, result.phase_code, result.gain_code)
-    ends = [(trim.suppression(vdd, temp, result.phase_code, result.gain_code)[0], vdd, temp)
-            for vdd, temp in ENDS]
+    trimmed, _, _ = trim.suppression(TRIM_VDD, TRIM_TEMP, result.phase_code, result.gain_code,
+                                     READ_TRIMMED)
+    ends = [(trim.suppression(vdd, temp, result.phase_code, result.gain_code, READ_ENDS)[0],
+             vdd, temp) for vdd, temp in ENDS]
 
     print(f"mismatch draw the same in all {trim.runs} runs (marked emitter areas "
           + ", ".join(f"{value:.6f}" for value in trim.first_marks.values()) + ")")

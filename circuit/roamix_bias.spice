@@ -55,14 +55,16 @@ XP11  isig pgb  vcc  vcc  sg13_hv_pmos w=40u l=0.5u ng=8 as=12.4p ad=12.4p ps=80
 
 * -----------------------------------------------------------------------------
 * Bias lines: NMOS mirror references, released signal-path line, vcm, vlob
+* Each line driver is broken between its follower source (nlf, nsf) and the
+* reference gate (nlr, nsr) only in the loop-gain bench; roamix_bias ties them.
 * -----------------------------------------------------------------------------
-.subckt roamix_bias_lines vcc vss pd pdb pg ilo isig nlo nsig vcm vlob
+.subckt roamix_bias_lines vcc vss pd pdb pg ilo isig nlf nlr nsf nsr nlo nsig vcm vlob
 
 * divider and LO buffer line: four-unit reference, a follower charges the tail gates
 XN1   ilo  nlr  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.1p ad=3.1p ps=20.6u pd=20.6u ; 200 uA reference
-XN2   vcc  ilo  nlr  vss  sg13_hv_nmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6u pd=40.6u     ; gate-charging follower
+XN2   vcc  ilo  nlf  vss  sg13_hv_nmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6u pd=40.6u     ; gate-charging follower
 XR1   nlr  vss  vss  rppd w=0.5u l=40u                                                        ; 20 kohm keeps the follower on
-XC1   ilo  vss  cap_cmim w=8u l=8u                                                            ; 0.1 pF steadies the follower loop
+XC1   ilo  vss  cap_cmim w=8u l=8u                                                            ; 0.1 pF on the follower gate, 84 deg of nlo margin at tt against 94 deg without
 XR6   nlr  nlo  vss  rppd w=2u l=2u                                                           ; 300 ohm damps the follower loop against the tail gates
 XN3   nlo  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6u pd=4.6u      ; weaker than XN7, so the LO line stops after nsig
 XN12  nlr  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6u pd=4.6u
@@ -70,7 +72,7 @@ XN4   ilo  pd   vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.31p ad=0.31p ps=2.6
 
 * signal-path line: held low until nlo has arrived, then driven by the follower
 XN5   isig nsr  vss  vss  sg13_hv_nmos w=10u l=0.5u ng=2 m=4 as=3.1p ad=3.1p ps=20.6u pd=20.6u
-XN6   vcc  isig nsr  vss  sg13_hv_nmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6u pd=40.6u
+XN6   vcc  isig nsf  vss  sg13_hv_nmos w=20u l=0.5u ng=4 as=6.2p ad=6.2p ps=40.6u pd=40.6u
 XR2   nsr  vss  vss  rppd w=0.5u l=40u
 XC2   isig vss  cap_cmim w=8u l=8u
 XR3   nsr  nsig vss  rppd w=2u l=0.9u                                                         ; 150 ohm, 1.5 ns with the tail gates
@@ -115,5 +117,5 @@ XP1   pdb  pd   vcc  vcc  sg13_hv_pmos w=2u l=0.5u ng=1 as=0.62p ad=0.62p ps=4.6
 XN1   pdb  pd   vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1 as=0.31p ad=0.31p ps=2.6u pd=2.6u
 
 Xloop  vcc vss pd pdb pg pg ilo isig roamix_bias_loop
-Xlines vcc vss pd pdb pg ilo isig nlo nsig vcm vlob roamix_bias_lines
+Xlines vcc vss pd pdb pg ilo isig nlr nlr nsr nsr nlo nsig vcm vlob roamix_bias_lines
 .ends roamix_bias

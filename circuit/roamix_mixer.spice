@@ -37,8 +37,8 @@ XCW4  tb   vss  cparasitic  c=20f
 .subckt roamix_mixer vcc vss nsig nlo lop lon bbp bbn tp tn ta tb outp outn
 
 * baseband pair
-XQ1   qep  bbp  bep  vss  npn13G2  Nx=2      $ ft table, 0.75 mA per Nx, Nx=2 for matching
-XQ2   qen  bbn  ben  vss  npn13G2  Nx=2      $ ft table, 0.75 mA per Nx, Nx=2 for matching
+XQ1   qep  bbp  bep  vss  npn13G2  Nx=2      $ ft table, 0.75 mA per Nx, one mismatch draw for both
+XQ2   qen  bbn  ben  vss  npn13G2  Nx=2      $ ft table, 0.75 mA per Nx, one mismatch draw for both
 XRE   bep  ben  vss  rppd  w=2u    l=0.9u     $ 150 ohm, 46 % switching at 0.15 V typical
 
 * baseband tails, 1.5 mA each

@@ -4,8 +4,10 @@
 *
 * MOS junctions: as = ad = 0.31u * w / ng, ps = pd = 2 * (w / ng + 0.31u)
 
-* unit_w sets the unit current against the 50 uA bias unit (w=10u ng=2):
-* 4.05u gives 0.6 mA in all (phase trim), 6.3u gives 0.84 mA (gain trim).
+* unit_w sets the unit current against the 50 uA bias unit (w=10u ng=2).
+* At tt and 27 C the 31 units carry 0.57 mA at 4.05u (phase trim) and 0.80 mA
+* at 6.3u (gain trim). A 6.3u unit carries 1.4 times a 4.05u unit, not the
+* width ratio of 1.56, so a new unit_w is checked at the operating point.
 .subckt roamix_trimdac vcc vss nsig b4 b3 b2 b1 b0 outa outb unit_w=4.05u
 
 * ----------------------------------------------------------------------------

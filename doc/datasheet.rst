@@ -166,8 +166,9 @@ section 3.2 was simulated.
 
 The kit states BVCEO with the base open. The highest Vce of a conducting HBT
 in sign-off was 1.292 V (section 4). Most thick-oxide NMOS of the macro are
-drawn at a gate length of 0.5 um, for which section 2.4 of the process
-specification states no gate rating.
+drawn at a gate length of 0.5 um. Section 2.4 of the process specification
+characterises the device at 0.45 um with 3.3 V on gate and drain, the
+layout rules allow 0.45 um, and the gates of the macro see at most 2.625 V.
 
 3.2 Operating conditions
 ^^^^^^^^^^^^^^^^^^^^^^^^
@@ -244,21 +245,22 @@ code 15 gives -1 unit and code 16 gives +1 unit, and the tables of section
 The procedure is roamix/trim.py, and benches/trim.py runs it in sign-off. It
 needs one untrimmed run and one confirming run.
 
-First, the code steps are measured on a replica of the signal path with its
-own bias cell and its mixer quads held by DC levels. An AC run at 120 MHz
-steps each DAC through its 32 codes on the process corner and mismatch
-sample of the trim, at 27 C and 2.5 V. The phase table is the arctangent of
-the real part of the Q baseband's transfer through mixer I over the I
-baseband's own transfer. The replica's own quad mismatch leaks some Q
-baseband to its output, so the mean of codes 15 and 16 is taken off before
-the arctangent. The gain table is the Q path at each gain code in dB against
-the mean of codes 15 and 16. The phase of the I transfer gives the baseband
-phase theta_b at the output, which holds the baseband-to-output delay.
+First, the macro is run once untrimmed, at mid codes (16, 16), 27 C and 2.5
+V, with the 120 MHz tone. One baseband period of the output from 2 ns is
+fitted by least squares with DC, the baseband tones k fbb and every tone at
+n fLO + k fbb for n from 1 to 8 and k from -4 to 4, which gives the wanted
+tone W and the image S as phasors.
 
-Second, the macro is run once untrimmed, at mid codes (16, 16), 27 C and 2.5
-V, with the 120 MHz tone. One baseband period of the output is fitted by
-least squares with DC and every tone at fLO, 3 fLO and 7 fLO plus k fbb for
-k from -4 to 4, which gives the wanted tone W and the image S as phasors.
+Second, the code steps are measured on a replica of the signal path with its
+own bias cell and its mixer quads held by DC levels, on the process corner
+and mismatch sample of the trim, at 27 C and 2.5 V. Each code of each DAC is
+one AC run at 120 MHz. The phase table is the arctangent of the real part of
+the Q baseband's transfer through mixer I over the I baseband's own
+transfer. The replica's own quad mismatch leaks some Q baseband to its
+output, so the mean of codes 15 and 16 is taken off before the arctangent.
+The gain table is the Q path at each gain code in dB against the mean of
+codes 15 and 16. The phase of the I transfer gives the baseband phase
+theta_b at the output, which holds the baseband-to-output delay.
 
 Third, the imbalance is solved with numpy from the sideband's magnitude and
 phase. With r = (S / W) exp(-2j theta_b), the Q path relative to the I path
@@ -269,9 +271,22 @@ Fourth, the codes are the nearest table entries to the phase -phi and to the
 gain -20 log10((1 + g) cos(phi)). A code of 0 or 31 is reported as the end
 of the range.
 
+The replica measures only the codes that this choice needs. Codes 0, 15, 16
+and 31 of each DAC come first and give the zero, the span and theta_b. The
+needed code is then predicted by interpolation between them and measured
+together with its two neighbours. The tables are taken to be monotone
+between measured codes, so the nearest code is accepted only when both of
+its neighbours have been measured, and a missing neighbour is measured in a
+further round. Each DAC is therefore measured at five to seven of its 32
+codes, and at further codes only when the prediction misses.
+
 Last, one confirming run at the chosen codes, 27 C and 2.5 V, gives the
-trimmed suppression. Sign-off then repeats the run at the four supply and
-temperature ends (2.375 and 2.625 V, -20 and 85 C) with the same codes. Each
+trimmed suppression, read from 6 ns. Sign-off then repeats the run at the
+four supply and temperature ends (2.375 and 2.625 V, -20 and 85 C) with the
+same codes, read from 4.5 ns. Each read start holds the settling error of
+the run 24.6 dB under its row's limit, so that the limit itself is read to
+0.5 dB, and a reading above the floor of its start (40.8 dBc trimmed, 35.4
+dBc at the ends) only shows that the suppression lies above that floor. Each
 run is its own ngspice start on one netlist and seed, and the drawn emitter
 areas of six HBTs are compared between runs to show that every run draws the
 same mismatch. The procedure is tested in tests/test_trim.py on synthetic

@@ -383,6 +383,76 @@ its fix. All were seen on the schematic with the runs named.
    step no longer sat on the limit and the run took longer than at 3 ps.
    The bench uses 3 ps. This was run at tt only.
 
+1.47 The power-down deck read the divider's start state
+   Seen in powerdown_current at fast_hot on a machine where one typical ssb
+   run costs 105 s: the run (40 ns at a 10 ps step with the LO running) did
+   not finish within its 2 minutes. The deck carried the divider's .ic,
+   which holds the latch outputs at VCC-0.33 V with the tails off, so the
+   initial solution drew 4.93 mA and the 20 to 40 ns window read 0.346 uA
+   against 0.310 uA without it. The .ic now lives in
+   benches/divider_state.inc, which only the active runs include. Without
+   it the supply current settles within about 3 ns, and the deck compares
+   two windows of 24 LO periods each up to 80 periods (7.6 ns). It prints
+   idd_ua only when the two agree within 2 %, for about 0.38 of a typical
+   ssb run. The current still creeps up slowly afterwards (0.305 uA at
+   7.6 ns, 0.310 uA over 20 to 40 ns) as the quad emitters droop on
+   leakage alone, a drift the two windows cannot see and far under the
+   5 uA limit.
+
+1.48 Averages under clock ripple
+   Seen while writing the power-down deck: the clock feed-through ripples the
+   supply current by about 7 uA peak against a mean of 0.3 uA, and meas avg
+   read a sine of that ripple up to 0.7 % off on whole-period windows. A
+   PWL source now places a time point on each window edge, and the
+   averages come from the integrated supply charge.
+
+1.49 Suppression readings moved with the window start
+   Seen in runs extended to 20.2 ns (make floor) and read with one-period
+   windows every 0.25 ns from 2 ns: the trimmed reading of tt sample 3 went
+   from 66.72 dBc at 2 ns to 61.89 dBc at 6 ns, and the image ratio S / W
+   of every run wandered by -55 to -58 dBc against the wanted tone over the
+   starts from 2 ns. Untrimmed and trimmed runs of one sample wandered
+   alike, so the cause lies in the macro's settling after the operating
+   point and not in the codes. The thermal nodes were still moving at
+   12 ns (a Q quad device from 15.4 K of rise at the operating point to
+   12.5 K, unit cells of the core that are off at the operating point from
+   0 to 1.3 K). Starting the thermal nodes at the values of the last
+   nanosecond of an earlier run of the same sample did not settle the
+   reading sooner (61.3 to 53.5 dBc over the starts from 2 to 4 ns, with
+   57.7 dBc at 11.75 ns). The fit now holds DC, the baseband tones and
+   n fLO + k fbb for n = 1 to 8, because 2 fLO and 4 fLO reach -20 dBc
+   and the baseband, 5, 6 and 8 fLO tones widened the spread by 2 to 4 dB.
+   Each row now has its own read start (section 7).
+
+1.50 numpy's own threads slowed the tone fit twenty times
+   Seen in the floor bench on a loaded machine: one window's fit took 1.2 s
+   with OpenBLAS's eight threads and 0.06 s with one. The Makefile sets
+   OPENBLAS_NUM_THREADS=1 for every target, as ngspice runs one thread a
+   run.
+
+1.51 The wake-up run was longer than the wake-up
+   Seen in the CPU time of the wake-up bench (six runs of 48 ns at 3 ps,
+   about a fifth of CI). PD entry now comes 31.7 ns after release and the
+   final level is the mean of one baseband period before entry, with the
+   same 0.02 dB/ns drift check. A wake-up must end 2 ns before that span,
+   and one that does not is run again with entry 65 ns after release, so a
+   wake-up within the 50 ns limit is never judged short. Five of six
+   conditions gave the same wake_ns. slow_cold at 85 C read 18.616 ns
+   against 18.421 ns, because its output still falls by about 0.06 dB late
+   in the run, so the earlier final span sits 0.6 % higher and the 1 dB
+   crossing comes one carrier period later. The Vce peak through entry at
+   fast_hot and 85 C moves with the baseband phase at entry (1.2461 V at
+   34.05 ns, 1.2539 V at 42.1 ns), so both entry times sit at the phase of
+   the former 42.1 ns. Together 20 % less CPU.
+
+1.52 The compression search took four runs
+   Seen in the CPU time of the compress bench: the secant search took four
+   runs of 10.4 ns at each corner. It now starts from the small-signal
+   drive plus 0.4 dB, the compression the level plan expects at -10 dBm,
+   and steps with a third-order model of the compression fitted through the
+   runs so far. The 0.05 dB tolerance, the drive limit and the run cap are
+   unchanged, and the figures moved by at most 0.001 dB.
+
 2. Stationarity of the analysis window
 --------------------------------------
 
@@ -390,8 +460,10 @@ its fix. All were seen on the schematic with the runs named.
 codes, no mismatch) over two consecutive windows of two baseband periods each.
 The first window (2.0 to 18.7 ns) read 55.99 dBc with a wanted tone of
 135.04 mV, and the second (18.7 to 35.3 ns) 56.12 dBc with 134.98 mV, so the
-two agree within 0.13 dB and the operating point at zero baseband
-differential leaves no thermal drift that moves the image.
+two agree within 0.13 dB. Two-period windows average what one-period
+windows see, and the floor study of section 7 shows the image of one-period
+windows still moving by -58 dBc against the wanted tone over the starts from
+2 ns, so this record does not bound the settling of the trim readings.
 
 3. Levels at both temperature ends
 ----------------------------------
@@ -545,3 +617,73 @@ which was not tried. One model bench command takes about 145 s of CPU at
 typical: the LO chain run 32 s, the replica at four codes a DAC a few
 seconds, the three signal-path runs 29 s each, the whole macro 44 s and
 the model run under a second.
+
+7. Settling floor of the suppression readings
+---------------------------------------------
+
+A one-period tone fit is exact only for a settled waveform, and a
+whole-macro run starts from an operating point that cannot hold the
+periodic state (section 1.49). ``make floor`` runs the trim bench's
+conditions long: for each mismatch sample the untrimmed run at 27 C and
+2.5 V, the procedure with the replica's code steps, the trimmed run at 27 C
+and 2.5 V, and the ends at 2.375 V and 85 C and at 2.625 V and -20 C, each
+to 20.2 ns at a 3 ps maximum step. Every run is read with one-period
+windows every 0.25 ns from 2 ns to 11.75 ns. The settling error of a read
+start is the largest distance between two of the ratios S / W read from
+that start on, over at least 4 ns of later starts, in dB against the
+wanted tone. An error 24.6 dB under a reading moves it by at most 0.5 dB,
+so the error plus 24.6 dB is the floor of a reading from that start, the
+highest suppression it holds to 0.5 dB.
+
+The runs were made on the working tree of this change before it was
+committed (circuits as in commit 33cb1ee, extracted core, other blocks
+schematic) at tt on samples 1 to 5 and at slow_cold and fast_hot on
+samples 1 to 3, and read again with the present fit. The table gives the
+worst settling error in dBc over the runs of each kind.
+
+==========  ===========  ===========  ===========  ===========  ===========
+Read start  untrimmed    untrimmed    trimmed      trimmed      ends, all
+(ns)        tt           all          tt           all          corners
+==========  ===========  ===========  ===========  ===========  ===========
+2           -58.1        -58.1        -58.2        -58.2        -54.8
+3           -59.8        -59.8        -59.7        -59.7        -57.8
+4           -61.6        -61.3        -61.6        -61.3        -59.3
+4.5         -62.4        -61.9        -62.3        -61.9        -60.0
+5           -63.1        -62.9        -63.0        -62.9        -60.8
+6           -65.8        -64.9        -65.4        -64.9        -62.3
+7           -68.4        -66.9        -67.9        -66.8        -63.7
+==========  ===========  ===========  ===========  ===========  ===========
+
+Each row reads from the earliest start that keeps its error 24.6 dB under
+its limit, rounded up to a half nanosecond, and the floors of those starts
+are written to doc/floors.csv by benches/floor_table.py.
+
+=============================  ==========  ==========  =========  ========
+Row                            Limit       Read start  Error      Floor
+                               (dBc)       (ns)        (dBc)      (dBc)
+=============================  ==========  ==========  =========  ========
+function_typical, _corners     30          2           -58.1      33.5
+suppression_trimmed            40          6           -65.4      40.8
+suppression_trimmed_stretch    45          6           -65.4      40.8
+suppression_ends               35          4.5         -60.0      35.4
+=============================  ==========  ==========  =========  ========
+
+The function rows use the untrimmed runs at 27 C as their floor, while the
+ssb bench runs at each corner's own supply and temperature without
+mismatch, at 2 ps. The stretch row would need a start of 7.75 ns at tt
+(error -69.7 dBc) and is read from 6 ns with the 40 dBc row, so a stretch
+reading only shows that the suppression lies above 40.8 dBc. The ends
+floor comes from two of the four ends, the worst (2.375 V, 85 C) and the
+opposite one, whose error was the larger from 3 ns on. The untrimmed
+reading of the trim bench feeds only the procedure and is taken from 2 ns.
+At tt the trimmed readings from 6 ns ranged from 51.33 to 62.05 dBc over
+the five samples, and the later windows of the same runs from 51.04 to
+68.65 dBc.
+
+The same typical runs at a 2 ps step (``make floor_step``) differed from
+the 3 ps runs by -71.0 dBc or less against the wanted tone at every read
+start used (2, 4.5 and 6 ns) and by 0.0073 dB or less in the wanted tone,
+while a 3 ps run of 20.2 ns had 31 % fewer time points. A 4 ps step gave
+only 11 % fewer points than 3 ps, because the local error then sets most
+steps, so the trim and compression benches run at 3 ps and the ssb bench,
+the unit of the CPU budget, stays at 2 ps.

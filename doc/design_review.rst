@@ -9,7 +9,10 @@ at the worst corner. The table below lists every finding with its failing
 case, its severity, the fix now in the design and the bench that covers it.
 Rows 11 to 17 came from reading the first cut after it landed, rows 18 to
 23 from a review of the changed plan, row 24 from a case raised against
-the first cut, and rows 25 and 26 from the model and datasheet work.
+the first cut, and rows 25 and 26 from the model and datasheet work. Rows
+27 to 35 came from a review of the first complete design, run again on
+another machine, and of the plan as changed after it. Row 25 was closed in
+that work.
 
 .. list-table::
    :header-rows: 1
@@ -235,16 +238,24 @@ the first cut, and rows 25 and 26 from the model and datasheet work.
        restored before PD is released.
      - floating_base at every corner (bench floating)
    * - 25
-     - The kit's process specification (section 2.4) rates the thick-oxide
-       NMOS gate at 3.3 V only for gate lengths of 0.6 um and more, and 79
-       of the 81 sg13_hv_nmos devices of the macro are drawn at 0.5 um, for
-       which it states no rating.
-     - moderate
-     - None yet. The gates see at most VCC (2.625 V) and the drains of the
-       mirrors a few hundred millivolts. Lengthening the devices to 0.6 um
-       changes every mirror ratio and the trim steps and needs the whole
-       sign-off again, so it is left open and stated in the datasheet.
-     - not covered; open
+     - The heading of section 2.4 (HV-NMOS) of the kit's SG13G2 Process
+       Specification (Rev. 1.2) allows a gate voltage of at most 3.3 V at
+       27 C for gate lengths of 0.6 um and more, and 79 of the 81
+       sg13_hv_nmos devices of the macro are drawn at 0.5 um.
+     - low
+     - None needed. The table of the same section characterises the device
+       at W x L = 10 x 0.45 um, where it gives a threshold of 0.63 to
+       0.77 V, a saturation current of 480 to 640 uA/um at VDS = VGS =
+       3.3 V, an off-current of at most 10^-11 A/um at VDS = 3.3 V
+       (conditions A.b2 and A.c2 of its Attachment A) and a drain
+       breakdown of at least 5.3 V. Rule Gat.a3 of the SG13G2 Layout Rules
+       (section 5.8) sets 0.45 um as the shortest 3.3 V NFET gate, and the
+       kit's own IO library runs the device at 0.45 um from its 3.3 V
+       supply. The macro's 0.5 um devices lie between the characterised
+       and the headline lengths and see at most 2.625 V on gate and drain,
+       so they stay as drawn.
+     - closed on the process specification, section 2.4 and Attachment A,
+       and the layout rules, section 5.8
    * - 26
      - Planted fault 2 (the trim DAC's most significant bit with the weight
        of bit 3) was expected to fail trim_phase_span at about 4.6 deg. It
@@ -258,3 +269,85 @@ the first cut, and rows 25 and 26 from the model and datasheet work.
        the fault entry names that row. The model bench prints the phase
        step, which moves from 0.4225 to 0.3401 deg a code at typical.
      - faults check of signoff/roamix.toml (fault trim_msb_weight)
+   * - 27
+     - On a machine where one typical ssb run costs 105 s of CPU (44 s where
+       the time-outs were set), powerdown_current at fast_hot did not finish
+       within its 2 minutes and the verdict was SIGNOFF FAIL. The whole run
+       took 18,724 s of CPU and 47 minutes on 8 cores.
+     - serious
+     - Every time-out at least five times the bench's longest run in a whole
+       sign-off, with both figures beside it. CPU is budgeted as a ratio to
+       one typical ssb run on the same machine, and the cost of every bench
+       is tabled (design notes, section 8).
+     - .ci/run in a fresh clone, with the ratio, the wall time and the ssb
+       run in the README
+   * - 28
+     - The power-down deck carried the divider's .ic, so its initial
+       solution drew 4.93 mA and the 20 to 40 ns window read 0.346 uA
+       against 0.310 uA without it. The 40 ns run cost two typical ssb runs.
+     - moderate
+     - No .ic in power-down runs. The deck reads two windows of 24 LO
+       periods and gives its figure only when they agree within 2 %, for
+       about 0.38 of an ssb run.
+     - powerdown_current at fast_hot (bench pdcurrent)
+   * - 29
+     - Runs extended to 18.8 ns and read from later one-period windows gave
+       57.8 to 69.6 dBc where the 2 ns window gave 71.51 dBc (tt sample 3
+       trimmed) and 50.7 to 53.5 dBc where it gave 49.31 dBc (tt sample 5,
+       the binding reading).
+     - serious
+     - A floor study of long runs at every corner sets each row's read
+       start so that its settling error stays 24.6 dB under its limit
+       (trimmed from 6 ns, ends from 4.5 ns, function rows from 2 ns), and
+       every suppression figure above its floor is given as above it.
+     - make floor (design notes, section 7), doc/floors.csv, and the rows
+       suppression_trimmed and suppression_ends read from their starts
+   * - 30
+     - The nlo and nsig line drivers are feedback loops with their own
+       compensation, and only the PTAT loop had a stability row.
+     - serious
+     - benches/lineloop.sp breaks both loops at the follower source, with
+       the tail gates, quad bleeds, trim DACs and core wiring as load, and
+       prints the worse margin.
+     - line_stability at every corner (bench lineloop)
+   * - 31
+     - model_gain compared at 0.075 V a pin and codes 16, one of the drives
+       the Rapp curve is fitted through. A model with vsat halved, smooth
+       doubled or both trim steps doubled read under 1 dB there, and fault
+       2 left the row at 0.005 dB.
+     - serious
+     - MODEL_ROW_31
+     - model_gain at every corner (bench model)
+   * - 32
+     - The trim yield record took the procedure's code tables from the
+       model's own steps, so it could only show the quantization bound. With
+       the true step half or twice the table's the same draws would give
+       170 and 35 of 1,000.
+     - moderate
+     - MODEL_ROW_32
+     - make record_yield (doc/records/trim_yield.txt)
+   * - 33
+     - The one-period fit left out 2 fLO and 4 fLO. On synthetic waves a
+       -22 dBc 2 fLO tone moved a 52 dBc image reading between 50.2 and
+       54.3 dBc with the window start.
+     - serious
+     - The fit holds DC, the baseband tones and n fLO + k fbb for n = 1 to
+       8 and k = -4 to 4.
+     - unit tests of roamix/measure.py with a synthetic 2 fLO and 4 fLO
+       tone, which read 52.00 dBc at every start
+   * - 34
+     - No read start holds every reading to 0.5 dB. A 71.5 dBc reading would
+       need a settling error under -96 dBc, and long runs show -55 to
+       -66 dBc.
+     - serious
+     - Read starts bounded by each row's limit, and readings above their
+       floor written as above it. The CPU budget is 120 typical ssb runs.
+     - make floor and the CPU table (design notes, sections 7 and 8)
+   * - 35
+     - At tt 0.075 V a pin gives -10.17 dBm, so the -10 dBm drive lies 2 %
+       from a fit drive. Codes 24 and 8 move the conversion gain by about
+       0.33 dB, so a model with its gain step reversed would read 0.66 dB
+       off and pass.
+     - serious
+     - MODEL_ROW_35
+     - model_gain at every corner (bench model)

@@ -103,26 +103,104 @@ def tone_fit(t, x, freqs, t0, duration):
     return float(solution[0]), phasors
 
 
-def sideband_fit(t, x, f_lo, f_bb, t0, periods=1, harmonics=(1, 3, 7), offsets=range(-4, 5)):
-    """Return (suppression_dbc, W, S) as sideband_suppression() does, from tone_fit().
+HARMONICS = (0, 1, 2, 3, 4, 5, 6, 7, 8)
+OFFSETS   = range(-4, 5)
 
-    The fit holds DC and every tone at n f_lo + k f_bb for n in harmonics
-    and k in offsets. Over one baseband period the tones at 3 f_lo lie a
-    half-integer number of cycles from the image, so a plain transform
-    would leak the third LO harmonic into it.
+
+def output_tones(t, x, f_lo, f_bb, t0, periods=1, harmonics=HARMONICS, offsets=OFFSETS):
+    """Phasors of every tone at n f_lo + k f_bb in one joint fit, keyed (n, k).
+
+    The fit holds DC and the tones for n in harmonics and k in offsets, with
+    n = 0 giving the baseband tones k f_bb for k > 0. Over one baseband
+    period every tone but those at 5 f_lo lies a non-integer number of cycles
+    from the image, so a plain transform would leak it there. 2 f_lo (the
+    clock) and 4 f_lo reach -20 dBc with mismatch. Leaving out the baseband,
+    5 f_lo, 6 f_lo and 8 f_lo tones widened the spread of the image over the
+    window starts of long runs by 2 to 4 dB.
     """
     offsets = list(offsets)
     if 1 not in harmonics or not {-1, 1} <= set(offsets):
         raise ValueError("the fit must hold the wanted tone and the image")
-    tones = [(n, k) for n in harmonics for k in offsets]
+    tones = [(n, k) for n in harmonics for k in offsets if n > 0 or k > 0]
+    if any(n * f_lo + k * f_bb <= 0 for n, k in tones):
+        raise ValueError("a tone of the fit lies at zero or negative frequency")
     _, phasors = tone_fit(t, x, [n * f_lo + k * f_bb for n, k in tones], t0, periods / f_bb)
-    wanted = phasors[tones.index((1, -1))]
-    image = phasors[tones.index((1, 1))]
+    return {tone: complex(value) for tone, value in zip(tones, phasors)}
+
+
+def sideband_fit(t, x, f_lo, f_bb, t0, periods=1, harmonics=HARMONICS, offsets=OFFSETS):
+    """Return (suppression_dbc, W, S) as sideband_suppression() does, from output_tones()."""
+    tones = output_tones(t, x, f_lo, f_bb, t0, periods, harmonics, offsets)
+    wanted, image = tones[(1, -1)], tones[(1, 1)]
     if wanted == 0:
         raise ValueError("no wanted sideband at f_lo - f_bb")
     with np.errstate(divide="ignore"):
         suppression = 20 * np.log10(abs(wanted) / abs(image))
-    return float(suppression), complex(wanted), complex(image)
+    return float(suppression), wanted, image
+
+
+# -----------------------------------------------------------------------------
+# Settling floor of a suppression reading
+# -----------------------------------------------------------------------------
+
+# An error vector this far under a tone moves its reading by at most 0.5 dB.
+FLOOR_MARGIN_DB = 24.6
+
+
+def image_ratios(t, x, f_lo, f_bb, starts, periods=1):
+    """Image over wanted tone, S / W, from a one-period fit at each window start."""
+    ratios = []
+    for start in starts:
+        _, wanted, image = sideband_fit(t, x, f_lo, f_bb, start, periods)
+        ratios.append(image / wanted)
+    return np.array(ratios)
+
+
+def settling_error_dbc(starts, ratios, read_start, min_windows=2):
+    """Spread of S / W over the windows from read_start on, in dB against the wanted tone.
+
+    The spread is the largest distance between two of those ratios, so a
+    reading from read_start lies within it of every later one. At least
+    min_windows windows must start at or after read_start.
+    """
+    starts = np.asarray(starts, dtype=float)
+    ratios = np.asarray(ratios, dtype=complex)
+    if starts.ndim != 1 or starts.shape != ratios.shape:
+        raise ValueError("starts and ratios must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(ratios))):
+        raise ValueError("starts or ratios hold a value that is not finite")
+    later = ratios[starts >= read_start]
+    if later.size < max(2, min_windows):
+        raise ValueError(f"{later.size} windows start at or after {read_start:.4e} s, "
+                         f"{max(2, min_windows)} needed")
+    spread = np.abs(later[:, None] - later[None, :]).max()
+    with np.errstate(divide="ignore"):
+        return float(20 * np.log10(spread))
+
+
+def floor_dbc(error_dbc):
+    """Highest suppression that an error of error_dbc leaves good to 0.5 dB."""
+    return -error_dbc - FLOOR_MARGIN_DB
+
+
+def earliest_read_start(starts, runs, limit_dbc, min_windows=2):
+    """Earliest window start whose settling error keeps limit_dbc good to 0.5 dB in every run.
+
+    runs holds one array of S / W ratios per run, each read at starts.
+    Returns (read_start, worst_error_dbc) with the worst run's error there.
+    """
+    if not runs:
+        raise ValueError("no runs given")
+    starts = np.asarray(starts, dtype=float)
+    bound = -(limit_dbc + FLOOR_MARGIN_DB)
+    for start in np.sort(starts):
+        if np.count_nonzero(starts >= start) < max(2, min_windows):
+            break
+        worst = max(settling_error_dbc(starts, ratios, start, min_windows) for ratios in runs)
+        if worst <= bound:
+            return float(start), worst
+    raise ValueError(f"no read start keeps the settling error under {bound:.1f} dBc "
+                     f"with {min_windows} windows after it")
 
 
 def _window(t, x, t0, duration):
@@ -242,25 +320,6 @@ def vce_max_conducting(traces, ic_min=10e-6):
 # -----------------------------------------------------------------------------
 # Compression
 # -----------------------------------------------------------------------------
-
-def secant_search(func, target, x0, x1, tol, max_iter):
-    """Solve func(x) = target by the secant method; return (x, y, iterations)."""
-    y0 = func(x0)
-    if abs(y0 - target) <= tol:
-        return x0, y0, 0
-    y1 = func(x1)
-    for iteration in range(1, max_iter + 1):
-        if abs(y1 - target) <= tol:
-            return x1, y1, iteration - 1
-        if y1 == y0:
-            raise ValueError(f"secant search stalled, func is flat near x = {x1}")
-        x0, x1 = x1, x1 - (y1 - target) * (x1 - x0) / (y1 - y0)
-        y0, y1 = y1, func(x1)
-    if abs(y1 - target) <= tol:
-        return x1, y1, max_iter
-    raise ValueError(f"secant search missed {target} by {y1 - target:.4g} "
-                     f"after {max_iter} iterations (x = {x1})")
-
 
 def compression_db(small_signal_gain_db, input_dbm, output_dbm):
     return small_signal_gain_db - (output_dbm - input_dbm)

@@ -8,8 +8,9 @@ import math
 import numpy as np
 import pytest
 
-from roamix.measure import (compression_db, cycle_envelope, dbm_from_peak, phasor,
-                            quadrature, rising_lag, secant_search, sideband_fit,
+from roamix.measure import (compression_db, cycle_envelope, dbm_from_peak, earliest_read_start,
+                            floor_dbc, image_ratios, output_tones, phasor, quadrature,
+                            rising_lag, settling_error_dbc, sideband_fit,
                             sideband_suppression, tone_fit, vce_max_conducting, wake_time)
 
 F_LO = 5.25e9
@@ -206,38 +207,6 @@ def test_compression_db():
     assert compression_db(20.0, -30.0, -11.2) == pytest.approx(1.2)
 
 
-def test_secant_finds_cube_root():
-    x, y, iterations = secant_search(lambda v: v ** 3, 8.0, 1.0, 3.0, 1e-9, 50)
-    assert x == pytest.approx(2.0, abs=1e-9)
-    assert y == pytest.approx(8.0, abs=1e-9)
-    assert 0 < iterations < 50
-
-
-def test_secant_on_rapp_amplifier():
-    gain, smoothness, compression = 10.0, 2.0, 1.2
-    out_peak = math.sqrt(2 * 100 * 1e-3 * 10 ** (-10 / 10))
-    linear_peak = out_peak * 10 ** (compression / 20)
-    ratio = (10 ** (compression * smoothness / 10) - 1) ** (1 / (2 * smoothness))
-    saturation = linear_peak / ratio
-
-    def output_dbm(input_dbm):
-        vin = math.sqrt(2 * 100 * 1e-3 * 10 ** (input_dbm / 10))
-        linear = gain * vin
-        vout = linear / (1 + (linear / saturation) ** (2 * smoothness)) ** (1 / (2 * smoothness))
-        return dbm_from_peak(vout)
-
-    x, y, _ = secant_search(output_dbm, -10.0, -40.0, -35.0, 0.01, 30)
-    assert y == pytest.approx(-10.0, abs=0.05)
-    assert compression_db(20 * math.log10(gain), x, y) == pytest.approx(compression, abs=0.05)
-
-
-def test_secant_rejects():
-    with pytest.raises(ValueError, match="after 2 iterations"):
-        secant_search(lambda v: math.atan(v), 1.5, 0.0, 0.1, 1e-6, 2)
-    with pytest.raises(ValueError, match="flat"):
-        secant_search(lambda v: 1.0, 2.0, 0.0, 1.0, 1e-6, 10)
-
-
 # -----------------------------------------------------------------------------
 # Carrier frequency and quadrature
 # -----------------------------------------------------------------------------
@@ -360,6 +329,38 @@ def test_sideband_fit_agrees_with_two_periods():
     assert sideband_fit(t, swapped, F_LO, F_BB, T0)[0] == pytest.approx(-40.0, abs=0.01)
 
 
+def with_even_harmonics(t, image_dbc=-52.0):
+    """modulator() with the clock at 2 f_lo (-22 dBc) and 4 f_lo (-30 dBc), each with sidebands."""
+    wanted = 0.135
+    return (modulator(t, image_dbc=image_dbc)
+            + tone(t, wanted * 10 ** (-22 / 20), 2 * F_LO, 0.9)
+            + tone(t, wanted * 10 ** (-34 / 20), 2 * F_LO + F_BB, -1.4)
+            + tone(t, wanted * 10 ** (-30 / 20), 4 * F_LO, 2.2)
+            + tone(t, wanted * 10 ** (-40 / 20), 4 * F_LO - 2 * F_BB, 0.1))
+
+
+def test_sideband_fit_holds_the_clock_and_fourth_harmonic():
+    t = uneven_time(14e-9, 1.5e-12, seed=8)
+    x = with_even_harmonics(t)
+    starts = 2e-9 + np.linspace(0, 0.4e-9, 9)
+    readings = [sideband_fit(t, x, F_LO, F_BB, start)[0] for start in starts]
+    assert readings == pytest.approx([52.0] * len(starts), abs=0.02)
+    tones = output_tones(t, x, F_LO, F_BB, 2e-9)
+    assert abs(tones[(2, 0)]) == pytest.approx(0.135 * 10 ** (-22 / 20), rel=1e-3)
+    assert np.angle(tones[(2, 0)]) == pytest.approx(0.9, abs=1e-3)
+    assert abs(tones[(4, -2)]) == pytest.approx(0.135 * 10 ** (-40 / 20), rel=1e-2)
+    assert abs(tones[(1, 0)]) == pytest.approx(0.002, rel=1e-3)
+
+
+def test_fit_without_the_even_harmonics_reads_with_the_window_start():
+    # the hazard that 2 f_lo and 4 f_lo in the fit remove
+    t = uneven_time(14e-9, 1.5e-12, seed=8)
+    x = with_even_harmonics(t)
+    readings = [sideband_fit(t, x, F_LO, F_BB, start, harmonics=(1, 3, 7))[0]
+                for start in 2e-9 + np.linspace(0, 0.4e-9, 9)]
+    assert max(readings) - min(readings) > 1.0
+
+
 @pytest.mark.parametrize("t, x, freqs, t0, duration, message", [
     (np.array([]), np.array([]), [1e9], 0.0, 1e-9, "at least 2"),
     (np.linspace(0, 10e-9, 2001), np.zeros(2000), [1e9], 1e-9, 5e-9, "equal length"),
@@ -382,3 +383,76 @@ def test_sideband_fit_rejects():
         sideband_fit(t, np.zeros_like(t), F_LO, F_BB, T0)
     with pytest.raises(ValueError, match="wanted tone and the image"):
         sideband_fit(t, modulator(t), F_LO, F_BB, T0, offsets=[-1, 0])
+
+
+# -----------------------------------------------------------------------------
+# Settling floor
+# -----------------------------------------------------------------------------
+
+STARTS = np.arange(2e-9, 11e-9, 0.5e-9)
+
+
+def settling_ratios(settle_at, early, final=0.003 * np.exp(0.5j)):
+    """S / W of early before settle_at and of final from it on."""
+    return np.where(STARTS < settle_at, early, final)
+
+
+def test_image_ratios_known_answer():
+    t = uneven_time(14e-9, 1.5e-12, seed=9)
+    x = with_even_harmonics(t, image_dbc=-46.0)
+    ratios = image_ratios(t, x, F_LO, F_BB, [2e-9, 3e-9])
+    expected = 10 ** (-46 / 20) * np.exp(1j * (-2.0 - 0.3))
+    assert ratios == pytest.approx([expected, expected], abs=1e-6)
+
+
+def test_settling_error_known_answer():
+    final = 0.003 * np.exp(0.5j)
+    early = final + 0.001 * np.exp(2.0j)
+    ratios = settling_ratios(4.9e-9, early, final)
+    assert settling_error_dbc(STARTS, ratios, 2e-9) == pytest.approx(-60.0, abs=1e-9)
+    assert settling_error_dbc(STARTS, ratios, 4.9e-9) == -np.inf
+    # the distance counts, not the magnitudes: equal magnitudes at opposite phases
+    turned = settling_ratios(4.9e-9, -final, final)
+    assert settling_error_dbc(STARTS, turned, 2e-9) == pytest.approx(20 * np.log10(0.006))
+
+
+def test_floor_sign_and_margin():
+    assert floor_dbc(-66.0) == pytest.approx(41.4)
+    assert floor_dbc(-64.6) == pytest.approx(40.0)
+    # an error 24.6 dB under a tone moves its reading by about 0.5 dB
+    assert 20 * np.log10(1 + 10 ** (-24.6 / 20)) == pytest.approx(0.5, abs=0.01)
+
+
+def test_earliest_read_start_takes_the_slowest_run_in_either_order():
+    final = 0.003 * np.exp(0.5j)
+    fast = settling_ratios(2.9e-9, final + 0.01, final)
+    slow = settling_ratios(5.9e-9, final + 0.01, final)
+    for runs in ([fast, slow], [slow, fast]):
+        start, error = earliest_read_start(STARTS, runs, 40.0)
+        assert start == pytest.approx(6e-9)
+        assert error == -np.inf
+
+
+def test_earliest_read_start_is_bounded_by_the_limit():
+    final = 0.003 * np.exp(0.5j)
+    # a residual of -62 dBc holds a 35 dBc row (bound -59.6) but not a 40 dBc row (-64.6)
+    ratios = settling_ratios(5.9e-9, final + 0.01, final) + np.where(
+        np.arange(STARTS.size) % 2, 10 ** (-62 / 20), 0)
+    assert earliest_read_start(STARTS, [ratios], 35.0)[0] == pytest.approx(6e-9)
+    with pytest.raises(ValueError, match="no read start"):
+        earliest_read_start(STARTS, [ratios], 40.0)
+
+
+@pytest.mark.parametrize("starts, ratios, read_start, message", [
+    (STARTS, np.ones(STARTS.size - 1), 2e-9, "equal length"),
+    (STARTS, np.full(STARTS.size, np.nan), 2e-9, "not finite"),
+    (STARTS, np.ones(STARTS.size), 10.6e-9, "windows start"),
+])
+def test_settling_error_rejects(starts, ratios, read_start, message):
+    with pytest.raises(ValueError, match=message):
+        settling_error_dbc(starts, ratios, read_start)
+
+
+def test_earliest_read_start_rejects_no_runs():
+    with pytest.raises(ValueError, match="no runs"):
+        earliest_read_start(STARTS, [], 40.0)

@@ -125,16 +125,22 @@ a tone at fLO - fbb.
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk),
 ngspice 45 with its OSDI models, OpenVAF for the Verilog-A model, KLayout with its Python module in
-`$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, Python 3
-with numpy, gdstk and pytest (and matplotlib for `make figures`, which CI
-does not run), and the machine's sign-off command `signoff`.
+`$PYTHON_EXE` (default /opt/eda/bin/python3) for the kit's PCells, Python
+3.11 or later, and the machine's sign-off command `signoff`. The Python
+packages (numpy, gdstk, pytest and matplotlib) are listed once, in
+requirements.txt. The first step of every make target that runs Python
+installs those that the interpreter named by `PYTHON` (default python3)
+lacks, with pip, and stops with the missing names and the install command
+where pip cannot install them. signoff starts the Python benches with the
+`python3` on PATH, so a virtual environment given as `PYTHON` must also be
+activated.
 `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, signoff/pending, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make` | checks the kit and tools, runs every block bench once at typical and the typical whole-macro bench |
+| `make` | installs the missing Python packages, checks the kit and tools, runs every block bench once at typical and the typical whole-macro bench |
 | `make test` | runs the unit tests, draws and extracts the core, compiles the model, then `signoff run` on signoff/core.toml and signoff/roamix.toml |
 | `make model` | compiles model/roamix.va with OpenVAF into build/model/roamix.osdi |
 | `make records` | runs the model bench at every corner, then the three records on the model (`make record_power`, `record_map`, `record_yield`) into doc/records, each with its transistor check |
@@ -147,9 +153,11 @@ list, signoff/pending, which CI prints.
 | `make crossed` | runs each block's shortest bench at the four crossed corners of benches/crossed.toml |
 | `make ft_table` | regenerates doc/ft_table.rst from ngspice runs |
 | `make stationarity` | runs the typical whole-macro bench over two consecutive windows |
+| `make floor` | runs the trim conditions to 20.2 ns at every corner, reads them from every window start and writes the settling floors to doc/floors.csv |
+| `make floor_step` | runs the typical floor runs again at a 2 ps step and compares them with the 3 ps runs |
 
-`.ci/run` installs what it uses, calls `make test`, prints its wall and CPU
-time and then signoff/pending.
+`.ci/run` installs requirements.txt and the Debian packages it lacks, calls
+`make test`, prints its wall and CPU time and then signoff/pending.
 
 ## 5. Run time
 
