@@ -120,6 +120,7 @@ record_map: record_model
 	$(PYTHON) benches/records.py map $(RECORDS) doc/records/trim_map.txt
 
 record_yield: record_model
+	signoff sim signoff/roamix.toml trimstep --corner tt --samples 5 -j 2 --out $(RECORDS)/trimstep
 	signoff sim signoff/roamix.toml trim --corner tt --samples 2 -j 2 --out $(RECORDS)/trim
 	$(PYTHON) benches/records.py yield $(RECORDS) doc/records/trim_yield.txt
 

@@ -21,7 +21,7 @@ F_LO       = F_CLK / 2
 F_BB       = 120e6
 T_START    = 2e-9
 T_STOP     = T_START + 1 / F_BB + 50e-12
-MAX_STEP   = "2p"
+MAX_STEP   = "3p"       # wanted tone within 0.01 dB of 2 ps in the typical floor runs
 
 # LO chain run: the carrier period settles within 4 ns of the start from .ic
 LO_STOP      = 6e-9
@@ -31,16 +31,21 @@ LO_NETS      = ["loip", "loin", "loqp", "loqn"]
 # LO buffer collector resistor, the source resistance behind each quad base
 R_LOBUF      = 250
 
-# baseband drives per pin; the middle one is the comparison drive of the
-# whole-macro run, and the Rapp curve goes through all three
-DRIVES  = (0.02, 0.075, 0.15)
-COMPARE = 0.075
-CODE    = 16
+# Rapp fit drives per pin of path_1 to path_3 at codes 16 16. path_2 also
+# gives the untrimmed imbalance.
+DRIVES    = (0.02, 0.075, 0.15)
+IMBALANCE = 0.075
+CODE      = 16
 
 # the model's steps span code 0 to code 31; 15 and 16 give the zero
 STEP_CODES = (0, 15, 16, 31)
 
-MACRO_PARAMS = ".param fclk={fclk} fbb={fbb} abb={abb} ph={code} gn={code}"
+# comparison point, where no parameter is fitted
+COMPARE       = 0.11
+COMPARE_PHASE = 0
+COMPARE_GAIN  = 31
+
+MACRO_PARAMS = ".param fclk={fclk} fbb={fbb} abb={abb} ph={ph} gn={gn}"
 
 # -----------------------------------------------------------------------------
 # Block decks
@@ -137,7 +142,7 @@ def lo_chain(context):
                        f"wrdata lo_chain.txt {saves}", ".endc"])
     deck = context.deck("lo_chain.sp", "roamix LO chain with the signal path as its load",
                         body.replace("{fclk}", f"{F_CLK:g}"), top=True)
-    context.run(deck, minutes=6)
+    context.run(deck, minutes=10)
     names = [f"v({net})" for net in LO_NETS] + [f"i(vs{net[2:]})" for net in LO_NETS]
     wave = read_wrdata(os.path.join(context.dir, "lo_chain.txt"), names)
     carriers = {}
@@ -168,12 +173,12 @@ class SignalPath:
 
     def run(self, abb, number):
         wave = f"path_{number}.txt"
-        body = "\n".join([MACRO_PARAMS.format(fclk=F_CLK, fbb=F_BB, abb=abb, code=CODE),
-                          self.body, self.nodesets, ".control", "save v(outp) v(outn)",
+        params = MACRO_PARAMS.format(fclk=F_CLK, fbb=F_BB, abb=abb, ph=CODE, gn=CODE)
+        body = "\n".join([params, self.body, self.nodesets, ".control", "save v(outp) v(outn)",
                           f"tran 1p {T_STOP:.5g} 0 {MAX_STEP}", wave_lines(wave), ".endc"])
         deck = self.context.deck(f"path_{number}.sp",
                                  f"roamix signal path, abb = {abb:g} V", body, top=True)
-        self.context.run(deck, minutes=6)
+        self.context.run(deck, minutes=10)
         return output_sidebands(self.context.dir, wave)
 
 
@@ -191,12 +196,14 @@ def code_steps(context):
 
 def whole_macro(context):
     macro = stimulus()
-    body = "\n".join([MACRO_PARAMS.format(fclk=F_CLK, fbb=F_BB, abb=COMPARE, code=CODE),
-                      macro, thermal_nodesets(context.netlist, macro),
+    params = MACRO_PARAMS.format(fclk=F_CLK, fbb=F_BB, abb=COMPARE, ph=COMPARE_PHASE,
+                                 gn=COMPARE_GAIN)
+    body = "\n".join([params, macro, thermal_nodesets(context.netlist, macro),
                       ".control", "save v(outp) v(outn)",
                       f"tran 1p {T_STOP:.5g} 0 {MAX_STEP}", wave_lines("macro.txt"), ".endc"])
-    deck = context.deck("macro.sp", f"roamix whole macro, abb = {COMPARE:g} V", body)
-    context.run(deck, minutes=6)
+    deck = context.deck("macro.sp", f"roamix whole macro, abb = {COMPARE:g} V, codes "
+                        f"{COMPARE_PHASE} {COMPARE_GAIN}", body)
+    context.run(deck, minutes=10)
     return output_sidebands(context.dir, "macro.txt")
 
 
@@ -205,8 +212,8 @@ def whole_macro(context):
 # -----------------------------------------------------------------------------
 
 def model_run(context, parameters):
-    deck = model_deck(context.dir, "model", parameters, context.vdd, COMPARE, CODE, CODE,
-                      T_STOP, MAX_STEP, F_CLK, F_BB)
+    deck = model_deck(context.dir, "model", parameters, context.vdd, COMPARE, COMPARE_PHASE,
+                      COMPARE_GAIN, T_STOP, MAX_STEP, F_CLK, F_BB)
     context.run(deck, minutes=2)
     return output_sidebands(context.dir, "model.txt")
 
@@ -236,10 +243,11 @@ def main():
     wanted = {}
     for number, abb in enumerate(DRIVES, start=1):
         wanted[abb], image = path.run(abb, number)
-        print(f"signal-path run path_{number}.sp: abb {abb:g} V, wanted "
+        print(f"signal-path run path_{number}.sp: abb {abb:g} V, codes {CODE} {CODE}, wanted "
               f"{dbm_from_peak(abs(wanted[abb])):.3f} dBm, image "
               f"{20 * math.log10(abs(image) / abs(wanted[abb])):.2f} dBc")
-        if abb == COMPARE:
+        if abb == IMBALANCE:
+            imbalance_run = f"path_{number}"
             g, phi = imbalance(wanted[abb], image, theta_b)
 
     # the imbalance without the mid-scale codes' own trim
@@ -258,18 +266,33 @@ def main():
     parameters = {"flo": F_LO, "gain": gain, "vsat": vsat, "smooth": smooth,
                   "gimb_db": gimb_db, "phimb_deg": raw.phi_deg,
                   "phase_step_deg": phase_step, "gain_step_db": gain_step}
-    sources = {"gain": "path_1..3", "vsat": "path_1..3", "smooth": "path_1..3",
-               "gimb_db": "path_2 with steps", "phimb_deg": "path_2 with steps",
-               "phase_step_deg": "steps", "gain_step_db": "steps", "flo": "input / 2"}
+    fit_runs = (f"path_1..{len(DRIVES)}, Rapp curve through abb "
+                + ", ".join(f"{abb:g}" for abb in DRIVES) + f" V at codes {CODE} {CODE}")
+    step_runs = "steps, replica codes 0 and 31 (AC at 120 MHz, quads held by DC)"
+    imbalance_runs = (f"{imbalance_run} image at abb {IMBALANCE:g} V, codes {CODE} {CODE}, "
+                      "less their trim by the steps")
+    sources = {"flo": "half the clock input", "gain": fit_runs, "vsat": fit_runs,
+               "smooth": fit_runs, "gimb_db": imbalance_runs, "phimb_deg": imbalance_runs,
+               "phase_step_deg": step_runs, "gain_step_db": step_runs}
     for name, value in parameters.items():
         print(f"model parameter {name:15s} {value:12.6g}   from {sources[name]}")
 
-    transistor, _ = whole_macro(context)
-    model, _ = model_run(context, parameters)
+    # Every fitted parameter bears on the comparison, yet none is fitted
+    # there. The drive lies between the fit drives and both codes sit at the
+    # ends, where the gain step moves conversion gain by about 0.5 dB.
+    print(f"comparison point: abb {COMPARE:g} V, phase code {COMPARE_PHASE}, gain code "
+          f"{COMPARE_GAIN}, where no signal-path run was fitted (the replica's codes 0 and 31 "
+          "give only the steps)")
+    transistor, transistor_image = whole_macro(context)
+    model, model_image = model_run(context, parameters)
     transistor_gain = 20 * math.log10(abs(transistor) / (2 * COMPARE))
     model_gain = 20 * math.log10(abs(model) / (2 * COMPARE))
-    print(f"whole macro (macro.sp): conversion gain {transistor_gain:.3f} dB at abb {COMPARE:g} V")
-    print(f"model (model.sp): conversion gain {model_gain:.3f} dB")
+    print(f"whole macro (macro.sp): conversion gain {transistor_gain:.3f} dB, wanted "
+          f"{dbm_from_peak(abs(transistor)):.3f} dBm, image "
+          f"{20 * math.log10(abs(transistor_image) / abs(transistor)):.2f} dBc")
+    print(f"model (model.sp): conversion gain {model_gain:.3f} dB, wanted "
+          f"{dbm_from_peak(abs(model)):.3f} dBm, image "
+          f"{20 * math.log10(abs(model_image) / abs(model)):.2f} dBc")
     print(f"phase_step_deg = {phase_step:.4f}")
     print(f"transistor_gain_db = {transistor_gain:.3f}")
     print(f"model_gain_db = {model_gain:.3f}")

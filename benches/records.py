@@ -5,20 +5,27 @@
 """usage: records.py power|map|yield RUNS OUTPUT
 
 RUNS holds the model bench's runs in RUNS/model (signoff sim ... model) and,
-for the yield, the trim bench's run in RUNS/trim; OUTPUT is the record."""
+for the yield, the trim-step bench's mismatch samples at tt in RUNS/trimstep
+and the trim bench's run in RUNS/trim; OUTPUT is the record."""
+import glob
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-import numpy as np
-from common import (ROOT, commit_label, model_deck, output_sidebands, stimulus,
+# One BLAS thread a tone fit. The workers already run side by side, and a
+# threaded fit took about seven times the CPU for the same wall time.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+from common import (ROOT, commit_label, model_deck, output_sidebands, stimulus,  # noqa: E402
                     thermal_nodesets, wave_lines)
 
-from roamix.measure import dbm_from_peak
-from roamix.model import op1db, read_parameters
-from roamix.spice import read_measures, run_ngspice
-from roamix.trim import codes, imbalance
+from roamix.measure import dbm_from_peak  # noqa: E402
+from roamix.model import op1db, read_code_tables, read_parameters  # noqa: E402
+from roamix.spice import read_measures, run_ngspice  # noqa: E402
+from roamix.trim import codes, imbalance  # noqa: E402
 
 CORNERS    = ["tt", "slow_cold", "fast_hot"]
 VDD        = {"tt": 2.5, "slow_cold": 2.375, "fast_hot": 2.625}
@@ -36,6 +43,9 @@ SEED       = 20261220
 PHASE_MAX  = 4.0
 GAIN_MAX   = 1.0
 PASS_DBC   = 40.0
+# the model's DAC steps against the model bench's, to show what a step error reads
+STEP_FACTORS = (0.5, 2.0)
+MIN_REPLICAS = 2
 
 
 # -----------------------------------------------------------------------------
@@ -183,76 +193,141 @@ def trim_map(runs, output):
     return 0
 
 
+def replica_tables(runs):
+    """[(sample, phase_rad, gain_db)] from every tt sample of the trim-step bench."""
+    folder = os.path.join(runs, "trimstep", "spec", "trimstep")
+    found = {}
+    for log in glob.glob(os.path.join(folder, "tt_sample_*", "command.log")):
+        sample = re.fullmatch(r"tt_sample_(\d+)", os.path.basename(os.path.dirname(log)))
+        if sample:
+            with open(log) as handle:
+                phase_deg, gain_db = read_code_tables(handle.read())
+            found[int(sample.group(1))] = (np.radians(phase_deg), gain_db)
+    if len(found) < MIN_REPLICAS:
+        raise RuntimeError(f"{folder}: {len(found)} tt samples of the trim-step bench, "
+                           f"at least {MIN_REPLICAS} needed")
+    return [(sample, *found[sample]) for sample in sorted(found)]
+
+
 def trim_yield(runs, output):
     params = parameters(runs, "tt")
-    step_phase = np.radians(params["phase_step_deg"]) * (np.arange(32) - 15.5)
-    step_gain = params["gain_step_db"] * (np.arange(32) - 15.5)
+    replicas = replica_tables(runs)
     generator = np.random.default_rng(SEED)
     phases = generator.uniform(-PHASE_MAX, PHASE_MAX, TRIALS)
     gains = generator.uniform(-GAIN_MAX, GAIN_MAX, TRIALS)
     model = Model(os.path.join(runs, "yield"), params, VDD["tt"])
 
-    def imbalance_of(i):
-        return {"phimb_deg": phases[i], "gimb_db": gains[i]}
+    def trials(factor):
+        """Untrimmed run, procedure on a replica's tables and trimmed run for every draw."""
+        dac = {"phase_step_deg": params["phase_step_deg"] * factor,
+               "gain_step_db": params["gain_step_db"] * factor}
+        tag = f"{factor:g}".replace(".", "p")
 
-    untrimmed = model.many([(f"u{i}", 0.075, 16, 16, imbalance_of(i)) for i in range(TRIALS)])
-    chosen, rows, failures = {}, [], []
-    for i, (wanted, image) in enumerate(untrimmed):
-        # the model has no baseband delay, so the procedure's baseband phase is zero
-        g, phi = imbalance(wanted, image, 0.0)
-        try:
-            chosen[i] = codes(g, phi, step_phase, step_gain, measured_at=(16, 16))
-        except ValueError as problem:
-            failures.append(f"trial {i}: FAIL, {problem}")
-    trimmed = dict(zip(chosen, model.many(
-        [(f"t{i}", 0.075, result.phase_code, result.gain_code, imbalance_of(i))
-         for i, result in chosen.items()])))
+        def extra(i):
+            return {"phimb_deg": phases[i], "gimb_db": gains[i], **dac}
 
-    values = []
+        untrimmed = model.many([(f"u{tag}_{i}", 0.075, 16, 16, extra(i)) for i in range(TRIALS)])
+        chosen, failures = {}, []
+        for i, (wanted, image) in enumerate(untrimmed):
+            _, phase_table, gain_table = replicas[i % len(replicas)]
+            # the model has no baseband delay, so the procedure's baseband phase is zero
+            g, phi = imbalance(wanted, image, 0.0)
+            try:
+                chosen[i] = codes(g, phi, phase_table, gain_table, measured_at=(16, 16))
+            except ValueError as problem:
+                failures.append(f"trial {i}: FAIL, {problem}")
+        trimmed = dict(zip(chosen, model.many(
+            [(f"t{tag}_{i}", 0.075, result.phase_code, result.gain_code, extra(i))
+             for i, result in chosen.items()])))
+        after = {i: suppression(*trimmed[i]) for i in trimmed}
+        passed = sum(value >= PASS_DBC for value in after.values())
+        return untrimmed, chosen, after, passed, failures
+
+    untrimmed, chosen, after, passed, failures = trials(1.0)
+    rows = []
     for i in range(TRIALS):
         before = suppression(*untrimmed[i])
+        sample = replicas[i % len(replicas)][0]
         if i in chosen:
-            after = suppression(*trimmed[i])
-            values.append(after)
-            rows.append(f"{i:5d} {phases[i]:+8.3f} {gains[i]:+8.3f} {before:10.2f} "
-                        f"{chosen[i].phase_code:5d} {chosen[i].gain_code:5d} {after:10.2f}")
+            rows.append(f"{i:5d} {phases[i]:+8.3f} {gains[i]:+8.3f} {before:10.2f} {sample:6d} "
+                        f"{chosen[i].phase_code:5d} {chosen[i].gain_code:5d} {after[i]:10.2f}")
         else:
-            rows.append(f"{i:5d} {phases[i]:+8.3f} {gains[i]:+8.3f} {before:10.2f}  none  none"
-                        "       fail")
-    values = np.array(values)
-    passed = int(np.sum(values >= PASS_DBC))
+            rows.append(f"{i:5d} {phases[i]:+8.3f} {gains[i]:+8.3f} {before:10.2f} {sample:6d} "
+                        " none  none       fail")
+    values = np.array(list(after.values()))
+    spread = (f"trimmed suppression: least {values.min():.2f}, median {np.median(values):.2f}, "
+              f"greatest {values.max():.2f} dBc" if values.size else "no trial gave codes")
+
+    # the same draws and tables with the DAC's steps off the tables'
+    errors = []
+    for factor in STEP_FACTORS:
+        _, _, _, other, other_failures = trials(factor)
+        errors.append(f"with the model's steps scaled by {factor:g} and the same draws and "
+                      f"tables: {other} of {TRIALS} at {PASS_DBC:g} dBc or more, "
+                      f"{len(other_failures)} trials gave no codes")
+
+    # replica tables against the model's linear steps
+    linear = np.arange(32) - 15.5
+
+    def off_steps(phase_deg, gain_db):
+        return (f"at most {np.max(np.abs(phase_deg - params['phase_step_deg'] * linear)):.3f} deg "
+                f"and {np.max(np.abs(gain_db - params['gain_step_db'] * linear)):.4f} dB from "
+                "the model's steps")
+
+    with open(os.path.join(runs, "trimstep", "spec", "trimstep", "tt", "command.log")) as handle:
+        nominal = read_code_tables(handle.read())
+    replica_lines = [f"replica at tt without mismatch: {off_steps(*nominal)}; the macro's DAC "
+                     "shares this bend and the model's does not, so here it adds to every "
+                     "table's error"]
+    for sample, phase_table, gain_table in replicas:
+        phase_deg = np.degrees(phase_table)
+        replica_lines.append(
+            f"replica tt sample {sample}: {(phase_deg[31] - phase_deg[0]) / 31:.4f} deg and "
+            f"{(gain_table[31] - gain_table[0]) / 31:.5f} dB a code, "
+            f"{off_steps(phase_deg, gain_table)}")
 
     # transistor points: the trim bench's samples at tt, and the model at their imbalances
     checks = []
+    tables = {sample: (phase_table, gain_table) for sample, phase_table, gain_table in replicas}
     for sample in (1, 2):
         log = os.path.join(runs, "trim", "spec", "trim", f"tt_sample_{sample}", "command.log")
         with open(log) as handle:
             bench = read_measures(handle.read(), ["untrimmed_gain_db", "untrimmed_phase_deg",
                                                   "trimmed_dbc"])
+        if sample not in tables:
+            raise RuntimeError(f"no trim-step replica of tt sample {sample} for its check")
         extra = {"gimb_db": bench["untrimmed_gain_db"], "phimb_deg": bench["untrimmed_phase_deg"]}
         wanted, image = model.one((f"check{sample}_u", 0.075, 16, 16, extra))
         g, phi = imbalance(wanted, image, 0.0)
-        result = codes(g, phi, step_phase, step_gain, measured_at=(16, 16))
+        result = codes(g, phi, *tables[sample], measured_at=(16, 16))
         check = suppression(*model.one((f"check{sample}_t", 0.075, result.phase_code,
                                         result.gain_code, extra)))
         checks.append(f"transistor check: trim bench tt sample {sample} untrimmed "
                       f"{bench['untrimmed_gain_db']:+.3f} dB, {bench['untrimmed_phase_deg']:+.3f} "
                       f"deg, trimmed {bench['trimmed_dbc']:.2f} dBc; model at that imbalance "
-                      f"trimmed {check:.2f} dBc (codes {result.phase_code} {result.gain_code}), "
-                      f"difference {check - bench['trimmed_dbc']:+.2f} dB")
+                      f"with replica sample {sample} trimmed {check:.2f} dBc (codes "
+                      f"{result.phase_code} {result.gain_code}), difference "
+                      f"{check - bench['trimmed_dbc']:+.2f} dB")
 
+    samples = " ".join(str(sample) for sample, _, _ in replicas)
     summary = [f"parameters: {source(runs, 'tt')}; seed {SEED}",
                f"{TRIALS} imbalances uniform within +-{PHASE_MAX} deg and +-{GAIN_MAX} dB, "
                "one trim step each (untrimmed run, procedure, trimmed run)",
+               "the model's DAC has the model bench's linear steps (nominal replica, codes 0 "
+               "and 31); the procedure's tables are full 32-code replica sweeps, each with "
+               f"its own mismatch draw (tt samples {samples}), taken by the trials in turn",
+               *replica_lines,
                f"yield {passed} of {TRIALS} at {PASS_DBC:g} dBc or more; "
                f"{len(failures)} trials gave no codes",
-               f"trimmed suppression: least {values.min():.2f}, median {np.median(values):.2f}, "
-               f"greatest {values.max():.2f} dBc",
+               spread, *errors,
+               "replica runs: signoff sim signoff/roamix.toml trimstep --corner tt "
+               f"--samples {len(replicas)}",
                "trim bench runs: signoff sim signoff/roamix.toml trim --corner tt --samples 2",
                *checks]
-    text = head("Trim yield over random imbalances, model, tt", "make record_yield",
-                summary + failures)
-    text += "trial phase_deg  gain_db untrim_dbc    ph    gn   trim_dbc\n" + "\n".join(rows)
+    text = head("Trim yield over random imbalances, model with replica code tables, tt",
+                "make record_yield", summary + failures)
+    text += ("trial phase_deg  gain_db untrim_dbc sample    ph    gn   trim_dbc\n"
+             + "\n".join(rows))
     with open(output, "w") as handle:
         handle.write(text + "\n")
     print("\n".join(summary))

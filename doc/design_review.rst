@@ -316,7 +316,13 @@ that work.
        doubled or both trim steps doubled read under 1 dB there, and fault
        2 left the row at 0.005 dB.
      - serious
-     - MODEL_ROW_31
+     - The whole macro and the model are compared at 0.11 V a pin with
+       phase code 0 and gain code 31, where no signal-path run is fitted.
+       A reversed gain step then reads 1.12, 1.03 and 1.15 dB off at tt,
+       slow_cold and fast_hot, and halved vsat 2.0 to 3.2 dB. Doubled
+       smoothness (0.54 to 0.66 dB) and both steps doubled (0.26 to
+       0.53 dB) still pass, because the macro compresses only about 0.6 dB
+       at that drive.
      - model_gain at every corner (bench model)
    * - 32
      - The trim yield record took the procedure's code tables from the
@@ -324,7 +330,11 @@ that work.
        the true step half or twice the table's the same draws would give
        170 and 35 of 1,000.
      - moderate
-     - MODEL_ROW_32
+     - The procedure's code tables come from full replica sweeps of five
+       mismatch samples at tt (bench trimstep), while the model's DAC keeps
+       the model bench's linear steps. The record also states its yield
+       with the model's steps half and twice the tables' (171 and 45 of
+       1,000 in its first run).
      - make record_yield (doc/records/trim_yield.txt)
    * - 33
      - The one-period fit left out 2 fLO and 4 fLO. On synthetic waves a
@@ -349,5 +359,7 @@ that work.
        0.33 dB, so a model with its gain step reversed would read 0.66 dB
        off and pass.
      - serious
-     - MODEL_ROW_35
+     - As row 31. Gain code 31 moves the conversion gain by about 0.5 dB
+       from mid scale, so a reversed gain step reads over 1 dB off at every
+       corner.
      - model_gain at every corner (bench model)

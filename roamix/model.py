@@ -2,6 +2,8 @@
 # model.py : parameters of the Verilog-A model from block runs
 # =============================================================================
 
+import re
+
 import numpy as np
 
 from roamix.measure import tone_fit
@@ -9,6 +11,9 @@ from roamix.measure import tone_fit
 RAPP_STEPS    = 60
 RAPP_SMOOTH   = (0.5, 20.0)
 RAPP_VSAT_MAX = 1e3
+
+CODE_COUNT = 32
+CODE_LINE  = re.compile(r"code\s+(\S+):\s+phase\s+(\S+)\s+deg,\s+gain\s+(\S+)\s+dB\s*$")
 
 
 # -----------------------------------------------------------------------------
@@ -166,3 +171,35 @@ def read_parameters(text, names):
     if missing:
         raise ValueError("model parameters missing: " + ", ".join(missing))
     return {name: found[name] for name in names}
+
+
+def read_code_tables(text):
+    """(phase_deg, gain_db) arrays of all 32 codes from "code K: phase P deg, gain G dB" lines.
+
+    These are the lines the trim-step bench prints for its replica. Every
+    code must appear exactly once with finite values.
+    """
+    phase, gain = {}, {}
+    for line in text.splitlines():
+        if not line.startswith("code "):
+            continue
+        match = CODE_LINE.match(line.strip())
+        if not match:
+            raise ValueError(f"unreadable code line: {line!r}")
+        try:
+            code = int(match.group(1))
+            values = float(match.group(2)), float(match.group(3))
+        except ValueError:
+            raise ValueError(f"unreadable code line: {line!r}") from None
+        if not 0 <= code < CODE_COUNT:
+            raise ValueError(f"code {code} lies outside 0 to {CODE_COUNT - 1}")
+        if code in phase:
+            raise ValueError(f"code {code} given twice")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"code {code} holds a value that is not finite")
+        phase[code], gain[code] = values
+    missing = [code for code in range(CODE_COUNT) if code not in phase]
+    if missing:
+        raise ValueError("codes missing: " + " ".join(map(str, missing)))
+    return (np.array([phase[code] for code in range(CODE_COUNT)]),
+            np.array([gain[code] for code in range(CODE_COUNT)]))

@@ -13,8 +13,9 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import common  # noqa: E402
-from roamix.model import (harmonics, op1db, rapp, rapp_fit, read_parameters,  # noqa: E402
-                          sidebands, source_expression, thevenin)
+import records  # noqa: E402
+from roamix.model import (harmonics, op1db, rapp, rapp_fit, read_code_tables,  # noqa: E402
+                          read_parameters, sidebands, source_expression, thevenin)
 
 F = 5.25e9
 
@@ -149,6 +150,68 @@ def test_read_parameters_refuses_missing_repeated_or_garbled():
         read_parameters(LOG + LOG, ["gain"])
     with pytest.raises(ValueError):
         read_parameters("model parameter gain 0.9x from path\n", ["gain"])
+
+
+def code_lines(phase_step, gain_step, skip=None):
+    lines = ["phase_step_deg = 0.4225"]
+    for code in range(32):
+        if code != skip:
+            lines.append(f"code {code:2d}: phase {phase_step * (code - 15.5):+7.3f} deg, "
+                         f"gain {gain_step * (code - 15.5):+7.4f} dB")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_code_tables_known_answer():
+    phase, gain = read_code_tables(code_lines(0.42, -0.08))
+    assert phase[0] == pytest.approx(-6.51, abs=1e-3)
+    assert phase[31] == pytest.approx(6.51, abs=1e-3)
+    assert gain[0] == pytest.approx(1.24, abs=1e-4)
+    assert gain[16] == pytest.approx(-0.04, abs=1e-4)
+
+
+def test_read_code_tables_of_a_replica_run():
+    with open(os.path.join(ROOT, "tests", "cases", "trimstep_codes.log")) as handle:
+        phase, gain = read_code_tables(handle.read())
+    assert phase[0] == pytest.approx(-6.742) and phase[31] == pytest.approx(6.723)
+    assert gain[0] == pytest.approx(-1.4132) and gain[31] == pytest.approx(1.2036)
+    assert np.all(np.diff(phase) > 0) and np.all(np.diff(gain) > 0)
+
+
+def test_read_code_tables_refuses_missing_repeated_or_garbled():
+    with pytest.raises(ValueError):
+        read_code_tables(code_lines(0.42, 0.08, skip=7))
+    with pytest.raises(ValueError):
+        read_code_tables(code_lines(0.42, 0.08) + "code  3: phase +1.000 deg, gain +0.1000 dB\n")
+    with pytest.raises(ValueError):
+        read_code_tables(code_lines(0.42, 0.08, skip=5) + "code  5: phase +1.0x deg, gain 0 dB\n")
+    with pytest.raises(ValueError):
+        read_code_tables(code_lines(0.42, 0.08, skip=5) + "code  5: phase nan deg, gain 0 dB\n")
+    with pytest.raises(ValueError):
+        read_code_tables(code_lines(0.42, 0.08) + "code 32: phase +1.000 deg, gain +0.1000 dB\n")
+
+
+def write_replica(runs, sample, text):
+    folder = runs / "trimstep" / "spec" / "trimstep" / f"tt_sample_{sample}"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_replica_tables_in_sample_order(tmp_path):
+    write_replica(tmp_path, 2, code_lines(0.40, 0.07))
+    write_replica(tmp_path, 1, code_lines(0.44, 0.09))
+    tables = records.replica_tables(str(tmp_path))
+    assert [sample for sample, _, _ in tables] == [1, 2]
+    assert tables[0][1][31] == pytest.approx(math.radians(0.44 * 15.5), abs=1e-5)
+    assert tables[1][2][31] == pytest.approx(0.07 * 15.5, abs=1e-4)
+
+
+def test_replica_tables_need_two_whole_samples(tmp_path):
+    write_replica(tmp_path, 1, code_lines(0.44, 0.09))
+    with pytest.raises(RuntimeError):
+        records.replica_tables(str(tmp_path))
+    write_replica(tmp_path, 2, code_lines(0.44, 0.09, skip=31))
+    with pytest.raises(ValueError):
+        records.replica_tables(str(tmp_path))
 
 
 # -----------------------------------------------------------------------------
