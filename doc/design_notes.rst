@@ -588,35 +588,51 @@ bias loop phase margin (deg)    102.1           90.4            97.5            
 
 The model bench takes every parameter of the Verilog-A model from its own
 block runs at the corner and then compares the model's conversion gain with
-one whole-macro run. The table below is from ``make record_model`` on
-commit cdd7e9a (``signoff sim signoff/roamix.toml model -j 3``, extracted
-core, other blocks schematic, no mismatch). Conversion gain is the wanted
-tone over the differential drive at 0.075 V peak per pin and codes 16.
+one whole-macro run at a point where no parameter is fitted: 0.11 V peak a
+pin, between the Rapp fit drives of 0.075 and 0.15 V, with phase code 0
+and gain code 31, where the gain step moves the conversion gain by about
+0.5 dB from mid scale. The table below is from the model bench of the CI
+run on commit 754d7d0 (extracted core, other blocks schematic, no
+mismatch). Each parameter line of the bench's log names its runs.
 
 ==============================  ============  ============  ============
 Figure                          tt            slow_cold     fast_hot
 ==============================  ============  ============  ============
-carrier at the quads (mV peak)  411.0         296.8         498.1
-Q lag of the carriers (deg)     90.064        90.042        90.076
-model gain parameter (V/V)      0.948         0.778         1.089
-Rapp vsat (V), smooth           0.402, 1.26   0.257, 1.40   0.506, 1.21
+model gain parameter (V/V)      0.947         0.778         1.089
+Rapp vsat (V), smooth           0.403, 1.26   0.257, 1.39   0.506, 1.21
 phase step (deg a code)         0.4225        0.4050        0.4166
 gain step (dB a code)           0.0813        0.0752        0.0835
-whole macro gain (dB)           -0.694        -2.505        +0.532
-model gain (dB)                 -0.699        -2.505        +0.527
-model.gain_error_db             0.005         0.001         0.005
+untrimmed imbalance (dB, deg)   -0.021, -0.33 -0.034, -0.30 -0.016, -0.37
+whole macro gain (dB)           -0.475        -2.479        +0.793
+model gain (dB)                 -0.544        -2.631        +0.750
+whole macro image (dBc)         -21.48        -22.07        -21.40
+model image (dBc)               -21.69        -22.76        -21.45
+model.gain_error_db             0.069         0.151         0.043
 ==============================  ============  ============  ============
 
-The signal-path runs drive the quads from the LO chain run's own carriers
-(eight harmonics each, behind the LO buffer's 250 ohm), so the block runs
-hold the LO shape and the quad loading of the whole macro, and the model
-differs from the whole macro only by what the divider and the LO buffers
-do with the baseband present. With the carriers replaced by a sine of the
-same fundamental the agreement would rest on the quads' switching alone,
-which was not tried. One model bench command takes about 145 s of CPU at
-typical: the LO chain run 32 s, the replica at four codes a DAC a few
-seconds, the three signal-path runs 29 s each, the whole macro 44 s and
-the model run under a second.
+Throw-away copies of the model deck with one parameter changed read the
+errors below against the same whole-macro runs (runs on the tree before
+commit 754d7d0, at a 2 ps step). The earlier comparison point, 0.075 V a
+pin with codes 16, is given for tt.
+
+==============================  ======  =========  ========  ==============
+Change to the model             tt      slow_cold  fast_hot  0.075 V, codes
+                                (dB)    (dB)       (dB)      16, tt (dB)
+==============================  ======  =========  ========  ==============
+gain step reversed              1.120   1.026      1.149     0.042
+vsat halved                     2.272   3.208      2.006     0.965
+smooth doubled                  0.563   0.657      0.542     0.229
+both trim steps doubled         0.469   0.264      0.530     0.015
+==============================  ======  =========  ========  ==============
+
+A reversed gain step and a halved vsat now fail the row at every corner.
+Doubled smoothness and doubled steps do not, because the macro compresses
+only about 0.6 dB at 0.11 V and a drive past 0.15 V would lie beyond full
+scale and outside the fit. At slow_cold the reversed step is caught only
+because the model's own error lies on the same side, which is why gain code
+31 was chosen over 0. The signal-path runs drive the quads from the LO chain
+run's own carriers (eight harmonics each, behind the LO buffer's 250 ohm).
+One model bench command took 237 s at fast_hot in that CI run.
 
 7. Settling floor of the suppression readings
 ---------------------------------------------
@@ -687,3 +703,77 @@ while a 3 ps run of 20.2 ns had 31 % fewer time points. A 4 ps step gave
 only 11 % fewer points than 3 ps, because the local error then sets most
 steps, so the trim and compression benches run at 3 ps and the ssb bench,
 the unit of the CPU budget, stays at 2 ps.
+
+8. CPU of the sign-off
+----------------------
+
+CPU is counted in typical ssb runs (``signoff sim signoff/roamix.toml ssb
+--corner tt -j 1``, user time) on the same machine, because one such run
+costs 44 s on one machine of this kind and 105 s on another. The CI run of
+``.ci/run`` on commit 754d7d0 (8 cores, fresh clone, empty HOME) took
+1,707 s and 11,512 s of CPU (11,424 s user and 88 s system). One typical
+ssb run on the same machine took 75.9 s of user time with nothing else
+running and 80.7 s right after that CI run with a niced record run beside
+it, so the CI run cost 143 to 152 typical ssb runs, against a budget of
+120 and an aim of 100. The first complete design cost about 180 on the
+machine where a run costs 105 s and 190 to 203 on the one where it costs
+44 s.
+
+The table below gives each bench's runs in that CI run, from the first to
+the last file of each run folder (``python3 benches/cost_table.py
+build/signoff 75.9`` in the CI clone). With eight runs on eight cores the
+wall time of a run is close to its CPU. The planted faults (80 s and 101 s
+of wall time for the two configurations), the unit tests, the layout and
+extraction make up the rest.
+
+=============  ==========  =====  =======  ========  ===========  =======
+Configuration  Bench       Runs   Seconds  Longest   ssb runs     Share
+=============  ==========  =====  =======  ========  ===========  =======
+roamix         trim        15     6,451    504       85.0         60.0 %
+roamix         wakeup      6      1,330    269       17.5         12.4 %
+roamix         model       3      675      237       8.9          6.3 %
+roamix         compress    3      634      222       8.4          5.9 %
+core           divide      30     568      29        7.5          5.3 %
+roamix         divide      36     507      21        6.7          4.7 %
+roamix         trimstep    3      215      94        2.8          2.0 %
+roamix         ssb         3      172      66        2.3          1.6 %
+roamix         floating    3      126      44        1.7          1.2 %
+roamix         startup     3      36       12        0.5          0.3 %
+roamix         pdcurrent   1      23       23        0.3          0.2 %
+roamix         lineloop    3      9        4         0.1          0.1 %
+roamix         biasloop    3      3        1         0.0          0.0 %
+all runs                   108    10,750             141.6
+=============  ==========  =====  =======  ========  ===========  =======
+
+The levers taken were a 3 ps step in the trim, compression, divide and
+model benches (1.49 and section 7), a wake-up run of 38.8 ns in place of
+48 ns (1.51), two compression runs in place of four (1.52), a
+power-down run of 7.6 ns (1.47) and one thread for numpy (1.50). The budget
+of 120 was not reached, and three attempts at the largest share, the trim,
+are recorded.
+
+1. A coarser step. At 3 ps a 20.2 ns trim run had 31 % fewer time points
+   than at 2 ps and read within -71.0 dBc of it, and that step is taken.
+   At 4 ps it had only 11 % fewer points than at 3 ps (tt samples 1 and
+   2), because the local truncation error sets most steps from 3 ps on,
+   so 4 ps was not taken.
+2. A looser tolerance. reltol 1e-3 in place of 1e-4 on 3 ps trim runs of
+   12.4 to 13 ns (tt, slow_cold and fast_hot, both kinds of end) cost 4 to
+   16 % less CPU and read within -71.8 dBc of 1e-4. It would take about 9
+   typical runs off the trim, under a third of the excess, and leave the
+   trim bench on another tolerance than every other bench, so it was not
+   taken.
+3. A settled start. Starting every thermal node at its value of the last
+   nanosecond of an earlier run at the same conditions (tt sample 1,
+   trimmed) did not settle the reading sooner (section 1.49), so the read
+   starts stayed where the floor puts them.
+
+The trim commands alone cost 85 typical runs. Their six whole-macro runs are
+10.4 ns untrimmed, 14.4 ns trimmed and 12.9 ns at each end, against 10.4 ns
+each before, because the floor puts the trimmed read start at 6 ns and the
+ends at 4.5 ns (section 7). At the former 2 ns starts the same runs would
+cost about 70 typical runs. The remaining benches cost 57, of which the
+wake-up and the 66 divide runs of the two configurations are 32. So the
+budget cannot be met with the floor held without fewer whole-macro runs
+than the specification's rows ask for (15 trim commands of six runs each),
+and the best figure, 143 to 152, stands.

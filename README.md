@@ -30,62 +30,73 @@ on it. The datasheet is doc/datasheet.rst.
 
 ## 1. Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 3442f8f on
-2026-12-20 (8 cores), which ran `signoff run` on signoff/core.toml and on
-signoff/roamix.toml, both SIGNOFF PASS (a second run on commit 3a06a54, which
-changed documents, pending and one time-out, gave the same figures), and are copied from the spec tables
-that run left in build/signoff/*/spec. Each is the worst value over the
-row's corners, `at` points and mismatch samples. The LO core (divider and LO
-buffers) was simulated from its extracted layout in every row; the bias,
-mixers, trim DACs and output stage from their schematics, with junction
-areas and estimated wire loads. signoff prints "on the schematic" for a row
-whenever any block of it is a schematic. model_gain compares the Verilog-A
-model with a whole-macro run at the same corner. The last row is the
-quadrature row of the core configuration alone. The datasheet
-(doc/datasheet.rst) gives every row with its typical figure.
+The figures below come from `.ci/run` in a fresh clone of commit 754d7d0 on
+2026-12-20 (8 cores, empty HOME), which ran `signoff run` on
+signoff/core.toml and on signoff/roamix.toml, both SIGNOFF PASS, and are
+copied from the spec tables that run left in build/signoff/*/spec. Each is
+the worst value over the row's corners, `at` points and mismatch samples.
+The LO core (divider and LO buffers) was simulated from its extracted layout
+in every row, and the bias, mixers, trim DACs and output stage from their
+schematics with junction areas and estimated wire loads. signoff prints "on
+the schematic" for a row whenever any block of it is a schematic. model_gain
+compares the Verilog-A model with a whole-macro run at the same corner. The
+last row is the quadrature row of the core configuration alone. The
+datasheet (doc/datasheet.rst) gives every row with its typical figure.
+
+A suppression figure is read from one baseband period of a run that starts
+from an operating point, and the macro is still settling then. Each
+suppression row reads from the start that keeps its settling error 24.6 dB
+under its limit (design notes, section 7), so a figure at the limit holds
+to 0.5 dB. A reading above the floor of its start only shows that the
+suppression lies above that floor, and the table gives it that way, with
+the reading in parentheses.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | at least 30 dBc | 54.48 dBc | tt | met on the schematic |
-| function_corners | at least 30 dBc | 52.39 dBc | fast_hot | met on the schematic |
+| function_typical | at least 30 dBc | above 33.5 dBc (54.81) | tt | met on the schematic |
+| function_corners | at least 30 dBc | above 33.5 dBc (53.04) | fast_hot | met on the schematic |
 | divide_by_two | at least 1.999, at most 2.001 | 1.9998 | slow_cold fin=9500000000.0 | met on the schematic |
-| quadrature_error | at most 4 deg | 0.466 deg | fast_hot fin=10500000000.0 sample 4 | met on the schematic |
-| suppression_trimmed | at least 40 dBc | 49.31 dBc | tt sample 5 | met on the schematic |
-| suppression_trimmed_stretch | at least 45 dBc | 49.31 dBc | tt sample 5 | met on the schematic (stretch) |
-| suppression_ends | at least 35 dBc | 43.28 dBc | slow_cold sample 1 | met on the schematic |
+| quadrature_error | at most 4 deg | 0.458 deg | fast_hot fin=10500000000.0 sample 4 | met on the schematic |
+| suppression_trimmed | at least 40 dBc | above 40.8 dBc (51.33) | tt sample 5 | met on the schematic |
+| suppression_trimmed_stretch | at least 45 dBc | above 40.8 dBc (51.33), not resolved | tt sample 5 | printed met (stretch) |
+| suppression_ends | at least 35 dBc | above 35.4 dBc (41.13) | slow_cold sample 4 | met on the schematic |
 | trim_phase_span | at least 5 deg | 6.277 deg | slow_cold | met on the schematic |
 | trim_gain_span | at least 1 dB | 1.0879 dB | slow_cold | met on the schematic |
 | compression | at most 1 dB | 0.605 dB | slow_cold | met on the schematic |
 | wakeup | at most 50 ns | 19.396 ns | slow_cold temp=-20 | met on the schematic |
 | supply_current | at most 36 mA | 31.925 mA | tt | met on the schematic |
-| powerdown_current | at most 5 uA | 0.34632 uA | fast_hot | met on the schematic |
+| powerdown_current | at most 5 uA | 0.30491 uA | fast_hot | met on the schematic |
 | hbt_vce | at most 1.5 V | 1.292 V | fast_hot temp=-20 | met on the schematic |
 | floating_base | at most 10 Mohm | 0.10943 Mohm | slow_cold | met on the schematic |
 | bias_startup | at least 0.95, at most 1.05 | 1 | tt | met on the schematic |
 | bias_stability | at least 45 deg | 96.602 deg | slow_cold | met |
-| model_gain | at most 1 dB | 0.005 dB | tt | met on the schematic |
-| quadrature_error (core) | at most 4 deg | 0.466 deg | fast_hot fin=10500000000.0 sample 4 | met |
+| line_stability | at least 45 deg | 70.903 deg | fast_hot | met on the schematic |
+| model_gain | at most 1 dB | 0.151 dB | slow_cold | met on the schematic |
+| quadrature_error (core) | at most 4 deg | 0.458 deg | fast_hot fin=10500000000.0 sample 4 | met |
 
-At typical the untrimmed suppression at mid codes was 37.1 to 41.2 dBc over
-the five mismatch samples and 49.31 to 71.51 dBc after trim. The wanted tone
-was 138.5 mV peak into 100 ohm (about -10.2 dBm) at 0.15 V peak baseband.
-DRC found no violation in the drawn core, LVS matched 127 devices and 11
-ports, and the core measures 63,297 um2 (doc/roamix_core_layout.png).
+The stretch row is read from the 6 ns start of the 40 dBc row, whose floor
+is 40.8 dBc, so it is printed met but not shown (a floor of 45 dBc would
+need a start of 7.75 ns). At typical the untrimmed suppression at mid codes
+read 37.15 to 41.50 dBc over the five mismatch samples, and the wanted tone
+was 138.5 mV peak into 100 ohm (about -10.2 dBm) at 0.15 V peak
+differential baseband. The line-driver loops read 70.9 to 73.3 deg (nsig)
+and 82.9 to 84.9 deg (nlo). DRC found no violation in the drawn core, LVS
+matched, and the core measures 63,297 um2 (doc/roamix_core_layout.png).
 Fault q_carrier_swap failed function_typical, fault q_route_long failed the
 core's quadrature_error, and fault trim_msb_weight (the trim DAC's most
-significant bit with the weight of bit 3) failed trim_gain_span at every
-corner, as planted. Under trim_msb_weight the phase span stays at 5.07 deg or
-more, inside its limit, so that fault is caught by the gain span and not by
-trim_phase_span as first planned (design note 1.43, review row 26).
+significant bit with the weight of bit 3) failed trim_gain_span, as planted.
+Under trim_msb_weight the phase span stays at 5.07 deg or more, inside its
+limit, so that fault is caught by the gain span (design note 1.43, review
+row 26).
 
-The model agreed with the whole macro within 0.005 dB at every corner
-(conversion gain -0.694, -2.505 and +0.532 dB at tt, slow_cold and
-fast_hot). On the model, `make records` gave an output 1 dB compression
-point of -5.70 dBm at typical (-8.89 dBm at slow_cold, -4.08 dBm at
-fast_hot), and one trim step reached 40 dBc or more on all of 1,000 random
-imbalances within +-4 deg and +-1 dB (least 46.2 dBc). Each record in
-doc/records names the command and corner that made it and its comparison
-with one whole-macro run.
+The model agreed with the whole macro within 0.151 dB at every corner, at
+0.11 V peak a pin with phase code 0 and gain code 31, a point that no
+parameter is fitted at (conversion gain -0.475, -2.479 and +0.793 dB at tt,
+slow_cold and fast_hot). A model with its gain step reversed reads 1.03 to
+1.15 dB off there, and one with vsat halved 2.0 to 3.2 dB (design notes,
+section 6). The records on the model are in doc/records, each with the
+command, corner and commit that made it and its comparison with
+whole-macro runs.
 
 ## 2. Pins
 
@@ -114,11 +125,11 @@ a tone at fLO - fbb.
 |---|---|
 | circuit/ | one block a file, hand-written SPICE: bias, divider, LO buffer, core, mixer, trim DAC, output stage, top level |
 | layout/ | the gdstk script that draws the LO core (roamix_core.py) with its drawing helpers, the merge of the extracted MOS fingers (reduce.py) and the layout picture script (png.py) |
-| benches/ | the sign-off benches (plain decks and Python command benches, the model bench among them), the whole-macro stimulus, the records, figure and datasheet-table scripts, the attribution script, the crossed-corner configuration and the block benches in benches/blocks/ |
+| benches/ | the sign-off benches (plain decks and Python command benches, the model bench among them), the whole-macro stimulus, the records, figure and datasheet-table scripts, the attribution script, the crossed-corner configuration, the settling floor study (floor.toml, floor.py, floor_table.py), the CPU table of a sign-off run (cost_table.py) and the block benches in benches/blocks/ |
 | roamix/ | measurement code the benches call (spice.py, measure.py, netlist.py, model.py) and the production-trim procedure (trim.py) |
 | model/ | the Verilog-A model of the macro (roamix.va) |
 | signoff/ | the two sign-off configurations (roamix.toml for the macro, core.toml for the drawn core), the locked limits and the pending list |
-| doc/ | the datasheet with its generated electrical table and its figures (doc/figures), the records on the model (doc/records), the npn13G2 current-density table, the design review table, the design notes and the layout picture |
+| doc/ | the datasheet with its generated electrical table and its figures (doc/figures), the settling floors (doc/floors.csv, generated by make floor), the records on the model (doc/records), the npn13G2 current-density table, the design review table, the design notes and the layout picture |
 | tests/ | unit tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 
 ## 4. Set-up and commands
@@ -161,23 +172,21 @@ list, signoff/pending, which CI prints.
 
 ## 5. Run time
 
-One whole-macro run at typical (bench ssb, 10.4 ns of transient at 10.5 GHz
-input, extracted core) took 44.2 s of CPU time, measured with `signoff sim
-signoff/roamix.toml ssb --corner tt -j 1` on commit 03d8236 with nothing
-else running. The whole of `.ci/run` on commit 3442f8f took 1,261 s (21.0
-minutes) on 8 cores and 145.7 CPU minutes (8,667 s user and 76 s system,
-from `/usr/bin/time` around it), on commit 3a06a54, with the same
-benches, 1,308 s and 150.1 CPU minutes (8,926 s user and 77 s system), and
-on commit 3779586, which only shares three bench helpers, 1,201 s and 140.4
-CPU minutes (8,352 s user and 73 s system), with the same figures in all
-three. The budget of 150 CPU minutes for all of CI is therefore met on two
-runs and missed by 3 s on one, and the aim of 120 is not met. The runs before
-them took 138.6 CPU minutes (commit 6a88391) and 159.7 (commit 03d8236)
-with the same circuits and without the model bench, so the CPU time of one
-run varies by up to about 15 % on this machine. Most of it is the
-15 trim commands (about 5 CPU minutes each: the code-step replica at about
-14 codes and six whole-macro runs of one baseband period), the six wake-up
-runs (about 2.5 to 3 CPU minutes each at the 3 ps step) and the model bench
-(about 2.5 CPU minutes a corner: the LO chain, three signal-path runs and
-one whole-macro run). Each bench's time-out in the configurations is twice
-its longest run in a whole sign-off run.
+CPU is counted in typical ssb runs, one `signoff sim signoff/roamix.toml
+ssb --corner tt -j 1` on the same machine (user time), because one such run
+costs 44 s on one machine of this kind and 105 s on another. The CI run on
+commit 754d7d0 took 1,707 s (28.5 minutes) on 8 cores and 11,512 s of CPU
+(11,424 s user and 88 s system, from `/usr/bin/time` around `.ci/run`).
+One typical ssb run on the same machine took 75.9 s with nothing else
+running and 80.7 s just after that CI run, so the whole CI cost 143 to 152
+typical ssb runs. The budget is 120 and the aim 100, and neither is met.
+The fifteen trim commands alone cost 85 runs, because the settling floor
+asks for read starts of 6 ns (trimmed) and 4.5 ns (ends), and the design
+notes (section 8) give the cost of every bench and three recorded attempts
+at it. On a 2-core machine where a run costs 105 s the CI would need about
+2.1 to 2.2 hours of wall time, more than the 2 hours that CI allows.
+
+Every bench's time-out in signoff/roamix.toml and signoff/core.toml is at
+least five times its longest run in the whole sign-off of that CI run, and
+both figures stand beside it (for example trim 50 minutes against 504 s,
+wake-up 25 minutes against 269 s, model 32 minutes against 237 s).
