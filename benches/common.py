@@ -18,6 +18,9 @@ TOP = os.path.join(ROOT, "circuit", "roamix.spice")
 STIMULUS = os.path.join(ROOT, "benches", "macro.inc")
 DIVIDER_STATE = os.path.join(ROOT, "benches", "divider_state.inc")
 
+# outputs of the record and figure targets
+GENERATED = ("doc/records", "doc/figures")
+
 
 class Context:
     """What signoff hands a command bench, read from its environment."""
@@ -77,8 +80,11 @@ def commit_label():
             raise RuntimeError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
         return result.stdout.strip()
 
+    # The records and figures that one make target writes must not mark the
+    # next target's output as made on a changed tree.
     label = "commit " + git("rev-parse", "--short", "HEAD")
-    return label + (" + changes" if git("status", "--porcelain") else "")
+    changed = git("status", "--porcelain", "--", ".", *(f":!{path}" for path in GENERATED))
+    return label + (" + changes" if changed else "")
 
 
 def write_spiceinit(folder):
