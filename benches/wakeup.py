@@ -140,7 +140,7 @@ class Run:
         ])
         deck = context.deck(f"{name}.sp", "roamix power-down release and entry, full-scale tone",
                             body)
-        context.run(deck, minutes=25 * entry / T_ENTRIES[0])
+        context.run(deck, minutes=30 * entry / T_ENTRIES[0])
         self.wave = read_raw(os.path.join(context.dir, f"{name}.raw"))
         missing = [vector for vector in [f"v({net})" for net in nets]
                    + [current(device.path) for device in devices] if vector not in self.wave]

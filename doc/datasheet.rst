@@ -531,13 +531,13 @@ points are given below, with the small-signal conversion gain.
 ==========  ============  ==================  ======================
 Corner      OP1dB (dBm)   Drive at OP1dB (V)  Small-signal gain (dB)
 ==========  ============  ==================  ======================
-tt          -5.70         0.1375              -0.457
-slow_cold   -8.89         0.1161              -2.177
-fast_hot    -4.08         0.1444              +0.753
+tt          -5.70         0.1376              -0.463
+slow_cold   -8.89         0.1162              -2.185
+fast_hot    -4.08         0.1445              +0.747
 ==========  ============  ==================  ======================
 
-At the typical OP1dB drive (0.1375 V per pin, codes 16) the model gave
--5.678 dBm and the whole macro -5.647 dBm, 0.03 dB apart. At -10 dBm, the
+At the typical OP1dB drive (0.1376 V per pin, codes 16) the model gave
+-5.677 dBm and the whole macro -5.643 dBm, 0.035 dB apart. At -10 dBm, the
 specification's compression level, the model compresses by 0.26 dB at
 typical, 0.67 dB at slow_cold and 0.17 dB at fast_hot, where the
 compression bench of section 4 gave 0.605 dB at slow_cold and 0.176 dB at
@@ -549,30 +549,40 @@ fast_hot on the transistors.
 ``make record_map`` runs all 32 x 32 code pairs at typical with a 0.075 V
 tone (doc/records/trim_map.txt).
 
-The best suppression, 57.11 dBc, lies at codes 16 and 16, where the
-untrimmed typical imbalance (-0.021 dB, -0.314 deg) needs less than one
+The best suppression, 56.63 dBc, lies at codes 16 and 16, where the
+untrimmed typical imbalance (-0.021 dB, -0.332 deg) needs less than one
 code of correction. Suppression stays at 40 dBc or more from phase code 14
-to 19 at gain code 16, and from gain code 14 to 17 at phase code 16. At codes 24 and 16 the model gave
-31.17 dBc and the whole macro 31.31 dBc, 0.14 dB apart.
+to 19 at gain code 16, and from gain code 14 to 17 at phase code 16. At
+codes 24 and 16 the model gave 31.22 dBc and the whole macro 31.30 dBc,
+0.08 dB apart.
 
 8.3 Trim yield
 ^^^^^^^^^^^^^^
 
 ``make record_yield`` draws 1,000 imbalances uniformly within +-4 deg (the
 quadrature limit) and +-1 dB (the gain trim limit) at typical, and runs one
-trim step on each: an untrimmed run, the procedure of section 5.2 with the
-model's code steps, and a trimmed run (doc/records/trim_yield.txt).
+trim step on each: an untrimmed run, the procedure of section 5.2 and a
+trimmed run (doc/records/trim_yield.txt). The model's DAC has the linear
+steps of the model bench, while the procedure's code tables are full
+32-code sweeps of the trim replica on five mismatch samples at typical
+(``signoff sim signoff/roamix.toml trimstep --corner tt --samples 5``),
+taken by the trials in turn. The tables' steps were 0.430 to 0.449 deg and
+0.0829 to 0.0876 dB a code, and they lay up to 0.475 deg and 0.208 dB from
+the model's steps.
 
 All 1,000 trials reached at least 40 dBc after one trim step, the least
-46.22 dBc and the median 54.59 dBc, and every trial gave codes within the
-range. The two typical mismatch samples of one run of the trim bench
-(``signoff sim signoff/roamix.toml trim --corner tt --samples 2``) trimmed
-to 59.09 and 63.79 dBc on the transistors, and the model at their untrimmed
-imbalances trimmed to 64.97 and 67.90 dBc, 5.9 and 4.1 dB better. The model
-holds only the imbalance that the trim corrects, so above about 55 dBc the
+41.45 dBc and the median 52.74 dBc, and every trial gave codes within the
+range. With the model's steps half and twice those of the tables, the same
+draws gave 171 and 45 of 1,000, so the record fails where the tables and
+the DAC disagree by that much. The two typical mismatch samples of one run
+of the trim bench (``signoff sim signoff/roamix.toml trim --corner tt
+--samples 2``) trimmed to 58.18 and 62.05 dBc on the transistors, and the
+model at their untrimmed imbalances, with the tables of the same replica
+samples, to 67.02 and 64.47 dBc, 8.8 and 2.4 dB better. The model holds
+only the imbalance that the trim corrects, so above about 55 dBc the
 transistors' other residues (the third-order injection product and the
-step of the code tables against the model's linear steps) set the floor,
-and the yield on the model is an upper bound there.
+settling of section 4) set the figure, and the yield on the model is an
+upper bound there.
 
 9. Layout and area
 ------------------

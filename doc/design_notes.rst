@@ -453,6 +453,28 @@ its fix. All were seen on the schematic with the runs named.
    runs so far. The 0.05 dB tolerance, the drive limit and the run cap are
    unchanged, and the figures moved by at most 0.001 dB.
 
+1.53 The model row could not fail at its own fit point
+   Seen in throw-away copies of the model deck at typical: at 0.075 V a pin
+   and codes 16, one of the three drives the Rapp curve is fitted through, a
+   reversed gain step read 0.042 dB off, halved vsat 0.965 dB and doubled
+   smoothness 0.229 dB, all inside the 1 dB row. The comparison now sits at
+   0.11 V a pin with phase code 0 and gain code 31 (section 6).
+
+1.54 The trim yield record could not fail
+   Seen in the record's inputs: the procedure's code tables were built from
+   the model's own linear steps, so every trial could only miss by half a
+   code. The tables now come from full 32-code replica sweeps of five
+   mismatch samples at tt (trimstep), while the model's DAC keeps the model
+   bench's steps, and the record states its yield with the model's steps
+   half and twice the tables'.
+
+1.55 One record marked the next as made on a changed tree
+   Seen in the first lines of doc/records after make records on a clean
+   clone: the trim map said "commit 754d7d0 + changes", because the power
+   record had just rewritten doc/records/power_sweep.txt. The commit label
+   now leaves doc/records and doc/figures out of its check, and the records
+   were made again.
+
 2. Stationarity of the analysis window
 --------------------------------------
 

@@ -333,8 +333,8 @@ that work.
      - The procedure's code tables come from full replica sweeps of five
        mismatch samples at tt (bench trimstep), while the model's DAC keeps
        the model bench's linear steps. The record also states its yield
-       with the model's steps half and twice the tables' (171 and 45 of
-       1,000 in its first run).
+       with the model's steps half and twice the tables' (1,000, 171 and
+       45 of 1,000 on commit 1b77eeb).
      - make record_yield (doc/records/trim_yield.txt)
    * - 33
      - The one-period fit left out 2 fLO and 4 fLO. On synthetic waves a

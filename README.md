@@ -186,7 +186,10 @@ notes (section 8) give the cost of every bench and three recorded attempts
 at it. On a 2-core machine where a run costs 105 s the CI would need about
 2.1 to 2.2 hours of wall time, more than the 2 hours that CI allows.
 
-Every bench's time-out in signoff/roamix.toml and signoff/core.toml is at
-least five times its longest run in the whole sign-off of that CI run, and
-both figures stand beside it (for example trim 50 minutes against 504 s,
-wake-up 25 minutes against 269 s, model 32 minutes against 237 s).
+A second CI run, on commit 1b77eeb, ran with the runs of `make records`
+beside it. It gave the same figures row for row and SIGNOFF PASS for both
+configurations, in 2,201 s and 13,828 s of CPU, and its runs took up to 45 %
+longer. Every bench's time-out in signoff/roamix.toml and signoff/core.toml
+is at least five times its longest run in either whole sign-off, and both
+figures stand beside it (for example trim 65 minutes against 732 s, wake-up
+30 minutes against 314 s, model 32 minutes against 240 s).
