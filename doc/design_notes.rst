@@ -739,7 +739,11 @@ running and 80.7 s right after that CI run with a niced record run beside
 it, so the CI run cost 143 to 152 typical ssb runs, against a budget of
 120 and an aim of 100. The first complete design cost about 180 on the
 machine where a run costs 105 s and 190 to 203 on the one where it costs
-44 s.
+44 s. A later CI run on commit 6bbdddf, with the same benches and figures,
+took 15,001 s of CPU on the same machine, and a typical ssb run just after
+it 81.7 s, a ratio of 184, because the eight parallel runs of CI slowed
+more than the single ssb run. The ratio is therefore good to about a fifth
+between runs on one machine.
 
 The table below gives each bench's runs in that CI run, from the first to
 the last file of each run folder (``python3 benches/cost_table.py

@@ -180,16 +180,22 @@ commit 754d7d0 took 1,707 s (28.5 minutes) on 8 cores and 11,512 s of CPU
 One typical ssb run on the same machine took 75.9 s with nothing else
 running and 80.7 s just after that CI run, so the whole CI cost 143 to 152
 typical ssb runs. The budget is 120 and the aim 100, and neither is met.
+A later run on the same machine read 184 (below).
 The fifteen trim commands alone cost 85 runs, because the settling floor
 asks for read starts of 6 ns (trimmed) and 4.5 ns (ends), and the design
 notes (section 8) give the cost of every bench and three recorded attempts
 at it. On a 2-core machine where a run costs 105 s the CI would need about
-2.1 to 2.2 hours of wall time, more than the 2 hours that CI allows.
+2.1 to 2.7 hours of wall time, more than the 2 hours that CI allows.
 
-A second CI run, on commit 1b77eeb, ran with the runs of `make records`
-beside it. It gave the same figures row for row and SIGNOFF PASS for both
-configurations, in 2,201 s and 13,828 s of CPU, and its runs took up to 45 %
-longer. Every bench's time-out in signoff/roamix.toml and signoff/core.toml
-is at least five times its longest run in either whole sign-off, and both
-figures stand beside it (for example trim 65 minutes against 732 s, wake-up
-30 minutes against 314 s, model 32 minutes against 240 s).
+Two more CI runs gave the same figures row for row and SIGNOFF PASS for
+both configurations. The one on commit 1b77eeb, with the runs of `make
+records` beside it, took 2,201 s and 13,828 s of CPU. The one on commit
+6bbdddf, alone on the machine, took 2,204 s and 15,001 s of CPU, while a
+typical ssb run just after it took 81.7 s, a ratio of 184. The ratio thus
+moved by more than a fifth between runs on one machine, because the
+parallel runs of CI slowed more than the single ssb run did, so it is a
+guide and not a measurement to better than that. Every bench's time-out in
+signoff/roamix.toml and signoff/core.toml is at least five times its
+longest run in any of the three whole sign-offs, and both figures stand
+beside it (for example trim 65 minutes against 732 s, wake-up 30 minutes
+against 314 s, ssb 12 minutes against 143 s).
