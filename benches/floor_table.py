@@ -14,13 +14,12 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from roamix.measure import earliest_read_start, floor_dbc, settling_error_dbc  # noqa: E402
 import ssb_post  # noqa: E402
 import trim  # noqa: E402
+from floor import COLUMNS  # noqa: E402
 
 # rows judged on each kind of run, and the limit that bounds its read start
 LIMITS = {"untrimmed": [("function_typical, function_corners", 30.0)],
           "trimmed": [("suppression_trimmed", 40.0), ("suppression_trimmed_stretch", 45.0)],
           "end": [("suppression_ends", 35.0)]}
-COLUMNS = ["run", "vdd", "temp", "ph", "gn", "start_ns",
-           "wanted_re", "wanted_im", "image_re", "image_im", "carrier_re", "carrier_im"]
 TABLE_STARTS_NS = (2, 3, 4, 5, 6, 7)
 
 # rows held at typical alone; the others hold at every corner

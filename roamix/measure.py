@@ -147,15 +147,6 @@ def sideband_fit(t, x, f_lo, f_bb, t0, periods=1, harmonics=HARMONICS, offsets=O
 FLOOR_MARGIN_DB = 24.6
 
 
-def image_ratios(t, x, f_lo, f_bb, starts, periods=1):
-    """Image over wanted tone, S / W, from a one-period fit at each window start."""
-    ratios = []
-    for start in starts:
-        _, wanted, image = sideband_fit(t, x, f_lo, f_bb, start, periods)
-        ratios.append(image / wanted)
-    return np.array(ratios)
-
-
 def settling_error_dbc(starts, ratios, read_start, min_windows=2):
     """Spread of S / W over the windows from read_start on, in dB against the wanted tone.
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from roamix.measure import (compression_db, cycle_envelope, dbm_from_peak, earliest_read_start,
-                            floor_dbc, image_ratios, output_tones, phasor, quadrature,
+                            floor_dbc, output_tones, phasor, quadrature,
                             rising_lag, settling_error_dbc, sideband_fit,
                             sideband_suppression, tone_fit, vce_max_conducting, wake_time)
 
@@ -395,14 +395,6 @@ STARTS = np.arange(2e-9, 11e-9, 0.5e-9)
 def settling_ratios(settle_at, early, final=0.003 * np.exp(0.5j)):
     """S / W of early before settle_at and of final from it on."""
     return np.where(STARTS < settle_at, early, final)
-
-
-def test_image_ratios_known_answer():
-    t = uneven_time(14e-9, 1.5e-12, seed=9)
-    x = with_even_harmonics(t, image_dbc=-46.0)
-    ratios = image_ratios(t, x, F_LO, F_BB, [2e-9, 3e-9])
-    expected = 10 ** (-46 / 20) * np.exp(1j * (-2.0 - 0.3))
-    assert ratios == pytest.approx([expected, expected], abs=1e-6)
 
 
 def test_settling_error_known_answer():
