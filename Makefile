@@ -91,7 +91,7 @@ ssb: kit extract
 # quadrature error of the core over 20 mismatch seeds at typical, 10.5 GHz
 QUADSEEDS := build/quadseeds
 quadseeds: kit extract
-	signoff sim signoff/roamix.toml divide --corner tt --samples 20 --at fin=10.5e9 --out $(QUADSEEDS)
+	signoff sim signoff/core.toml divide --corner tt --samples 20 --at fin=10.5e9 --out $(QUADSEEDS)
 	@awk -F, '$$1 == "quadrature_error" { print $$2 ": " $$3 " " $$4; n++ } END { if (!n) exit 1 }' $(QUADSEEDS)/spec/values.csv
 
 # LO phase error of tt seed 3, HBT group by group
@@ -176,7 +176,7 @@ FIGURES := build/figures
 figures: kit extract
 	signoff sim signoff/roamix.toml ssb --corner tt -j 1 --out $(FIGURES)/ssb
 	signoff sim signoff/roamix.toml wakeup --corner tt -j 2 --out $(FIGURES)/wakeup
-	signoff sim signoff/roamix.toml divide --corner tt --samples 20 --at fin=10.5e9 -j 2 --out $(FIGURES)/quadseeds
+	signoff sim signoff/core.toml divide --corner tt --samples 20 --at fin=10.5e9 -j 2 --out $(FIGURES)/quadseeds
 	$(PYTHON) benches/figures.py $(FIGURES)
 
 test: unit signoff

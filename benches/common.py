@@ -164,7 +164,7 @@ def dummy_nodesets(devices):
 OSDI = os.path.join(ROOT, "build", "model", "roamix.osdi")
 
 MODEL_DECK = """roamix Verilog-A model, {title}
-.param vdd={vdd:g} fclk={fclk:g} fbb={fbb:g} abb={abb:g} ph={ph} gn={gn}
+.param vdd={vdd:g} fclk={fclk:g} fbb={fbb:g} abb={abb:g} bbcm=1.3 dci=0 dcq=0 ph={ph} gn={gn}
 .model roamix_va roamix {parameters}
 Vpd   pd   0 0
 {stimulus}

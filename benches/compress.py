@@ -116,7 +116,7 @@ class Bench:
         """Wanted sideband at the output, dBm into the 100 ohm load."""
         number = len(self.runs)
         body = "\n".join([
-            f".param fclk=10.5e9 fbb=120e6 abb={abb:.6g} ph=16 gn=16",
+            f".param fclk=10.5e9 fbb=120e6 abb={abb:.6g} bbcm=1.3 dci=0 dcq=0 ph=16 gn=16",
             "Vpd pd 0 0",
             self.macro,
             self.nodesets,

@@ -48,7 +48,7 @@ def main():
     bases = sorted({device.nodes[1] for device in devices} - {"0", "vcc"})
 
     body = f"""
-.param fclk=10.5e9 fbb=120e6 abb=0 ph=16 gn=16
+.param fclk=10.5e9 fbb=120e6 abb=0 bbcm=1.3 dci=0 dcq=0 ph=16 gn=16
 .option rshunt={RSHUNT_OHM:g}
 Vpd pd 0 {{vdd}}
 {stimulus_text}

@@ -1,7 +1,8 @@
 * =============================================================================
 * macro.inc : whole-macro stimulus and load
 * =============================================================================
-* The including deck sets fclk, fbb, abb, ph, gn and drives pd.
+* The including deck sets fclk, fbb, abb, bbcm, dci, dcq, ph, gn and drives pd.
+* dci and dcq are the differential DC offsets of the I and Q baseband.
 
 Vcc   vcc  0 {vdd}
 
@@ -11,11 +12,11 @@ Vlon  slon 0 sin(0 -0.4472 {fclk})
 Rlop  slop lop 50
 Rlon  slon lon 50
 
-* baseband: 50 ohm per pin at 1.30 V, I = cos and Q = sin, ramped in over 1 ns
-Bbip  sbip 0 V = 1.3 + abb * min(time / 1n, 1) * cos(2 * pi * fbb * time)
-Bbin  sbin 0 V = 1.3 - abb * min(time / 1n, 1) * cos(2 * pi * fbb * time)
-Bbqp  sbqp 0 V = 1.3 + abb * min(time / 1n, 1) * sin(2 * pi * fbb * time)
-Bbqn  sbqn 0 V = 1.3 - abb * min(time / 1n, 1) * sin(2 * pi * fbb * time)
+* baseband: 50 ohm per pin at bbcm, I = cos and Q = sin, ramped in over 1 ns
+Bbip  sbip 0 V = bbcm + dci / 2 + abb * min(time / 1n, 1) * cos(2 * pi * fbb * time)
+Bbin  sbin 0 V = bbcm - dci / 2 - abb * min(time / 1n, 1) * cos(2 * pi * fbb * time)
+Bbqp  sbqp 0 V = bbcm + dcq / 2 + abb * min(time / 1n, 1) * sin(2 * pi * fbb * time)
+Bbqn  sbqn 0 V = bbcm - dcq / 2 - abb * min(time / 1n, 1) * sin(2 * pi * fbb * time)
 Rbip  sbip bbip 50
 Rbin  sbin bbin 50
 Rbqp  sbqp bbqp 50

@@ -45,7 +45,7 @@ COMPARE       = 0.11
 COMPARE_PHASE = 0
 COMPARE_GAIN  = 31
 
-MACRO_PARAMS = ".param fclk={fclk} fbb={fbb} abb={abb} ph={ph} gn={gn}"
+MACRO_PARAMS = ".param fclk={fclk} fbb={fbb} abb={abb} bbcm=1.3 dci=0 dcq=0 ph={ph} gn={gn}"
 
 # -----------------------------------------------------------------------------
 # Block decks

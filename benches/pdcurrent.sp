@@ -7,6 +7,9 @@ roamix supply current in power-down, whole macro
 .param fclk = 10.5e9
 .param fbb  = 120e6
 .param abb  = 0.125
+.param bbcm = 1.3
+.param dci  = 0
+.param dcq  = 0
 .param ph   = 31
 .param gn   = 31
 

@@ -97,7 +97,7 @@ def transistor_run(runs, name, abb, ph, gn):
         f".include {os.path.join(folder, 'header.spice')}",
         f".include {os.path.join(folder, 'cells.spice')}",
         f".include {os.path.join(ROOT, 'circuit', 'roamix.spice')}",
-        f".param fclk=10.5e9 fbb={F_BB:g} abb={abb:g} ph={ph} gn={gn}",
+        f".param fclk=10.5e9 fbb={F_BB:g} abb={abb:g} bbcm=1.3 dci=0 dcq=0 ph={ph} gn={gn}",
         "Vpd pd 0 0", macro, thermal_nodesets(os.path.join(folder, "cells.spice"), macro),
         ".control", "save v(outp) v(outn)", f"tran 1p {T_STOP:.5g} 0 2p",
         wave_lines(f"{name}.txt"), ".endc", ".end"])

@@ -7,6 +7,9 @@ roamix single-sideband output, whole macro, mid codes
 .param fclk = 10.5e9
 .param fbb  = 120e6
 .param abb  = 0.075
+.param bbcm = 1.3
+.param dci  = 0
+.param dcq  = 0
 .param ph   = 16
 .param gn   = 16
 

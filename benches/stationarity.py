@@ -28,6 +28,9 @@ DECK = """roamix ssb run over two consecutive windows, typical
 .param fclk = 10.5e9
 .param fbb  = 120e6
 .param abb  = 0.075
+.param bbcm = 1.3
+.param dci  = 0
+.param dcq  = 0
 .param ph   = 16
 .param gn   = 16
 Vpd   pd   0 0

@@ -39,6 +39,9 @@ BODY = """
 .param fclk = 10.5e9
 .param fbb  = 120e6
 .param abb  = 0.075
+.param bbcm = 1.3
+.param dci  = 0
+.param dcq  = 0
 .param ph   = {ph}
 .param gn   = {gn}
 

@@ -124,7 +124,7 @@ class Run:
                   for i in range(0, len(devices), 10)]
         release = T_RELEASE - PD_EDGE / 2
         body = "\n".join([
-            ".param fclk=10.5e9 fbb=120e6 abb=0.125 ph=16 gn=16",
+            ".param fclk=10.5e9 fbb=120e6 abb=0.125 bbcm=1.3 dci=0 dcq=0 ph=16 gn=16",
             f"Vpd pd 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + PD_EDGE:g} 0 "
             f"{self.entry:g} 0 {self.entry + PD_EDGE:g} {{vdd}})",
             macro,
