@@ -10,7 +10,7 @@ BLOCKS     := $(wildcard benches/blocks/*.sp)
 export PDK := ihp-sg13g2
 export PYTHON_EXE
 
-# one thread for numpy too, since every bench already runs beside others
+# one BLAS thread for the unit tests too, as every bench and study sets its own
 export OPENBLAS_NUM_THREADS := 1
 
 .PHONY: all python kit blocks ssb model records record_model record_power record_map record_yield quadseeds attribution ft_table stationarity floor floor_step layout layout_png extract crossed figures test unit signoff clean
@@ -97,7 +97,7 @@ quadseeds: kit extract
 # LO phase error of tt seed 3, HBT group by group
 attribution: kit
 	signoff sim signoff/roamix.toml divide --schematic --corner tt --samples 3 --at fin=10.5e9 --out build/attribution
-	cd benches && $(PYTHON) attribute.py ../build/attribution/spec/divide/tt_fin_10500000000.0_sample_3 ../build/attribution/groups
+	$(PYTHON) studies/attribute.py build/attribution/spec/divide/tt_fin_10500000000.0_sample_3 build/attribution/groups
 
 # Verilog-A model, compiled for ngspice
 model: build/model/roamix.osdi
@@ -114,36 +114,36 @@ record_model: kit extract model
 	signoff sim signoff/roamix.toml model -j 3 --out $(RECORDS)/model
 
 record_power: record_model
-	$(PYTHON) benches/records.py power $(RECORDS) doc/records/power_sweep.txt
+	$(PYTHON) studies/records.py power $(RECORDS) doc/records/power_sweep.txt
 
 record_map: record_model
-	$(PYTHON) benches/records.py map $(RECORDS) doc/records/trim_map.txt
+	$(PYTHON) studies/records.py map $(RECORDS) doc/records/trim_map.txt
 
 record_yield: record_model
 	signoff sim signoff/roamix.toml trimstep --corner tt --samples 5 -j 2 --out $(RECORDS)/trimstep
 	signoff sim signoff/roamix.toml trim --corner tt --samples 2 -j 2 --out $(RECORDS)/trim
-	$(PYTHON) benches/records.py yield $(RECORDS) doc/records/trim_yield.txt
+	$(PYTHON) studies/records.py yield $(RECORDS) doc/records/trim_yield.txt
 
 # current-density table of npn13G2 (writes doc/ft_table.rst)
 ft_table: kit
-	$(PYTHON) benches/ft_table.py
+	$(PYTHON) studies/ft_table.py
 
 # two consecutive analysis windows at typical
 stationarity: kit
-	$(PYTHON) benches/stationarity.py
+	$(PYTHON) studies/stationarity.py
 
 # settling floor of the suppression readings, outside CI (writes doc/floors.csv)
 FLOOR := build/floor
 floor: kit extract
-	signoff sim benches/floor.toml floor --corner tt --samples 5 -j 4 --out $(FLOOR)/tt
-	signoff sim benches/floor.toml floor --corner slow_cold --samples 3 -j 3 --out $(FLOOR)/slow_cold
-	signoff sim benches/floor.toml floor --corner fast_hot --samples 3 -j 3 --out $(FLOOR)/fast_hot
-	$(PYTHON) benches/floor_table.py $(FLOOR) --write doc/floors.csv "make floor on $$(git rev-parse --short HEAD)"
+	signoff sim studies/floor.toml floor --corner tt --samples 5 -j 4 --out $(FLOOR)/tt
+	signoff sim studies/floor.toml floor --corner slow_cold --samples 3 -j 3 --out $(FLOOR)/slow_cold
+	signoff sim studies/floor.toml floor --corner fast_hot --samples 3 -j 3 --out $(FLOOR)/fast_hot
+	$(PYTHON) studies/floor_table.py $(FLOOR) --write doc/floors.csv "make floor on $$(git rev-parse --short HEAD)"
 
 # the same typical runs at a 2 ps step, compared with the floor runs
 floor_step: floor
-	FLOOR_STEP=2p signoff sim benches/floor.toml floor --corner tt --samples 5 -j 4 --out $(FLOOR)_2p/tt
-	for start in 2 4.5 6; do $(PYTHON) benches/floor_table.py compare $(FLOOR)/tt $(FLOOR)_2p/tt $$start; done
+	FLOOR_STEP=2p signoff sim studies/floor.toml floor --corner tt --samples 5 -j 4 --out $(FLOOR)_2p/tt
+	for start in 2 4.5 6; do $(PYTHON) studies/floor_table.py compare $(FLOOR)/tt $(FLOOR)_2p/tt $$start; done
 
 # drawn LO core (writes build/layout/roamix_core.gds)
 layout: python
@@ -166,7 +166,7 @@ crossed: kit extract
 	@mkdir -p build/crossed
 	@for corner in $(CROSS_CORNERS); do \
 	  echo "corner $$corner"; \
-	  signoff sim benches/crossed.toml $(CROSSED) --corner $$corner --samples 0 \
+	  signoff sim studies/crossed.toml $(CROSSED) --corner $$corner --samples 0 \
 	    --out build/crossed/$$corner > build/crossed/$$corner.log 2>&1; \
 	  grep -E '^row' build/crossed/$$corner.log || { tail -5 build/crossed/$$corner.log; exit 1; }; \
 	done
@@ -177,7 +177,7 @@ figures: kit extract
 	signoff sim signoff/roamix.toml ssb --corner tt -j 1 --out $(FIGURES)/ssb
 	signoff sim signoff/roamix.toml wakeup --corner tt -j 2 --out $(FIGURES)/wakeup
 	signoff sim signoff/core.toml divide --corner tt --samples 20 --at fin=10.5e9 -j 2 --out $(FIGURES)/quadseeds
-	$(PYTHON) benches/figures.py $(FIGURES)
+	$(PYTHON) studies/figures.py $(FIGURES)
 
 test: unit signoff
 

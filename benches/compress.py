@@ -6,10 +6,14 @@ import math
 import os
 import sys
 
-from common import Context, stimulus, thermal_nodesets
+# one BLAS thread, set before numpy loads
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
 
-from roamix.measure import compression_db, dbm_from_peak, sideband_fit
-from roamix.spice import read_wrdata
+from common import Context, stimulus, thermal_nodesets  # noqa: E402
+
+from roamix.measure import compression_db, dbm_from_peak, sideband_fit  # noqa: E402
+from roamix.spice import read_wrdata  # noqa: E402
 
 F_LO        = 5.25e9
 F_BB        = 120e6

@@ -5,6 +5,9 @@
 import os
 import sys
 
+# one BLAS thread, set before numpy loads
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from roamix.measure import quadrature, rising_lag  # noqa: E402

@@ -3,12 +3,17 @@
 # floating.py : DC path from every HBT base in power-down
 # =============================================================================
 import math
+import os
 import re
 import sys
 
-from common import TOP, Context, stimulus
+# one BLAS thread, set before numpy loads
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
 
-from roamix.netlist import npn_devices
+from common import TOP, Context, stimulus  # noqa: E402
+
+from roamix.netlist import npn_devices  # noqa: E402
 
 # Every node gets this to ground, so a base with no path of its own reads it
 # (1e4 Mohm) instead of stopping the operating point on a singular matrix.

@@ -6,15 +6,19 @@ import math
 import os
 import sys
 
-import numpy as np
-from common import (Context, model_deck, output_sidebands, stimulus, thermal_nodesets,
+# one BLAS thread, set before numpy loads
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
+
+import numpy as np  # noqa: E402
+from common import (Context, model_deck, output_sidebands, stimulus, thermal_nodesets,  # noqa: E402
                     wave_lines)
 
-from roamix.measure import dbm_from_peak
-from roamix.model import harmonics, rapp_fit, sidebands, source_expression, thevenin
-from roamix.spice import Session, read_wrdata
-from roamix.trim import codes, imbalance
-import steps
+from roamix.measure import dbm_from_peak  # noqa: E402
+from roamix.model import harmonics, rapp_fit, sidebands, source_expression, thevenin  # noqa: E402
+from roamix.spice import Session, read_wrdata  # noqa: E402
+from roamix.trim import codes, imbalance  # noqa: E402
+import steps  # noqa: E402
 
 F_CLK      = 10.5e9
 F_LO       = F_CLK / 2

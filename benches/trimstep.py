@@ -2,13 +2,18 @@
 # =============================================================================
 # trimstep.py : phase and gain trim spans over the codes
 # =============================================================================
+import os
 import sys
 
-import numpy as np
+# one BLAS thread, set before numpy loads
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
 
-from common import Context
-from roamix.spice import Session
-import steps
+import numpy as np  # noqa: E402
+
+from common import Context  # noqa: E402
+from roamix.spice import Session  # noqa: E402
+import steps  # noqa: E402
 
 
 def main():

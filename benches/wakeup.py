@@ -5,12 +5,16 @@
 import os
 import sys
 
-import numpy as np
-from common import TOP, Context, dummy_nodesets, stimulus, thermal_nodesets
+# one BLAS thread, set before numpy loads
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
 
-from roamix.measure import cycle_envelope, vce_max_conducting, wake_time
-from roamix.netlist import npn_devices
-from roamix.spice import read_raw
+import numpy as np  # noqa: E402
+from common import TOP, Context, dummy_nodesets, stimulus, thermal_nodesets  # noqa: E402
+
+from roamix.measure import cycle_envelope, vce_max_conducting, wake_time  # noqa: E402
+from roamix.netlist import npn_devices  # noqa: E402
+from roamix.spice import read_raw  # noqa: E402
 
 F_WANTED    = 5.25e9 - 120e6
 IC_MIN      = 10e-6
@@ -25,6 +29,7 @@ MAX_STEP    = "3p"      # 2 ps read the same wake_ns and at most 1.5 mV more vce
 # Both entries come 0.433 ns into a baseband period, because the Vce peak
 # through entry at fast_hot and 85 C moves with that phase.
 PD_EDGE     = 0.1e-9
+PD_SOURCE   = 50        # ohm, CMOS driver
 T_RELEASE   = 2.05e-9
 BB_PERIOD   = 1 / 120e6
 T_ENTRIES   = (4 * BB_PERIOD + 0.4333e-9, 8 * BB_PERIOD + 0.4333e-9)
@@ -125,8 +130,9 @@ class Run:
         release = T_RELEASE - PD_EDGE / 2
         body = "\n".join([
             ".param fclk=10.5e9 fbb=120e6 abb=0.125 bbcm=1.3 dci=0 dcq=0 ph=16 gn=16",
-            f"Vpd pd 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + PD_EDGE:g} 0 "
+            f"Vpd spd 0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + PD_EDGE:g} 0 "
             f"{self.entry:g} 0 {self.entry + PD_EDGE:g} {{vdd}})",
+            f"Rpd spd pd {PD_SOURCE:g}",
             macro,
             thermal_nodesets(context.netlist, macro),
             *dummy_nodesets(devices),

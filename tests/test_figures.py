@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                                "benches"))
+                                "studies"))
 
 from figures import (header_value, log_value, netlist_kind, quadrature_figure,  # noqa: E402
                      read_record, relative_db, seed_summary, spectrum_figure,

@@ -9,11 +9,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
+# one BLAS thread, set before numpy loads
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import numpy as np  # noqa: E402
 from common import commit_label  # noqa: E402
 from wakeup import FINAL_SPAN, T_ENTRIES, T_RELEASE  # noqa: E402
 from roamix.measure import HARMONICS, OFFSETS, cycle_envelope, dbm_from_peak, output_tones  # noqa: E402

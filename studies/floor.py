@@ -8,12 +8,18 @@ import os
 import re
 import sys
 
-import numpy as np
-from common import Context
+# one BLAS thread, set before numpy loads
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "benches"))
 
-from roamix.measure import output_tones, sideband_fit
-from roamix.spice import read_wrdata
-import trim
+import numpy as np  # noqa: E402
+from common import Context  # noqa: E402
+
+from roamix.measure import output_tones, sideband_fit  # noqa: E402
+from roamix.spice import read_wrdata  # noqa: E402
+import trim  # noqa: E402
 
 T_LONG       = 20.2e-9
 START_STEP   = 0.25e-9

@@ -14,9 +14,13 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-# One BLAS thread a tone fit. The workers already run side by side, and a
-# threaded fit took about seven times the CPU for the same wall time.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+# One BLAS thread a tone fit, set before numpy loads. The workers already run
+# side by side, and a threaded fit took about seven times the CPU for the same
+# wall time.
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "benches"))
 
 import numpy as np  # noqa: E402
 from common import (ROOT, commit_label, model_deck, output_sidebands, stimulus,  # noqa: E402
@@ -113,7 +117,7 @@ def suppression(wanted, image):
 
 def head(title, command, lines):
     return "\n".join([f"# {title}", f"# command: {command}",
-                      "# made by benches/records.py on the Verilog-A model model/roamix.va, "
+                      "# made by studies/records.py on the Verilog-A model model/roamix.va, "
                       + commit_label()]
                      + [f"# {line}" for line in lines]) + "\n"
 

@@ -5,9 +5,15 @@
 import os
 import sys
 
-from common import DIVIDER_STATE, PDK, ROOT, STIMULUS, TOP, write_spiceinit
-from roamix.measure import sideband_suppression
-from roamix.spice import read_wrdata, run_ngspice
+# one BLAS thread, set before numpy loads
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "benches"))
+
+from common import DIVIDER_STATE, PDK, ROOT, STIMULUS, TOP, write_spiceinit  # noqa: E402
+from roamix.measure import sideband_suppression  # noqa: E402
+from roamix.spice import read_wrdata, run_ngspice  # noqa: E402
 
 F_LO = 5.25e9
 F_BB = 120e6

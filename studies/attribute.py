@@ -18,11 +18,17 @@ import shutil
 import subprocess
 import sys
 
-from common import write_spiceinit
+# one BLAS thread, set before numpy loads
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["OMP_NUM_THREADS"] = "1"
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "benches"))
 
-from roamix.measure import quadrature
-from roamix.netlist import KIT_CELLS, Netlist
-from roamix.spice import read_wrdata
+from common import write_spiceinit  # noqa: E402
+
+from roamix.measure import quadrature  # noqa: E402
+from roamix.netlist import KIT_CELLS, Netlist  # noqa: E402
+from roamix.spice import read_wrdata  # noqa: E402
 
 T_START = 4e-9
 GROUPS = [

@@ -125,7 +125,8 @@ a tone at fLO - fbb.
 |---|---|
 | circuit/ | one block a file, hand-written SPICE: bias, divider, LO buffer, core, mixer, trim DAC, output stage, top level |
 | layout/ | the gdstk script that draws the LO core (roamix_core.py) with its drawing helpers, the merge of the extracted MOS fingers (reduce.py) and the layout picture script (png.py) |
-| benches/ | the sign-off benches (plain decks and Python command benches, the model bench among them), the whole-macro stimulus, the records, figure and datasheet-table scripts, the attribution script, the crossed-corner configuration, the settling floor study (floor.toml, floor.py, floor_table.py), the CPU table of a sign-off run (cost_table.py) and the block benches in benches/blocks/ |
+| benches/ | the benches that sign-off runs (plain decks with their post scripts, and Python command benches, the model bench among them), their shared code (common.py, steps.py), the whole-macro stimulus with the divider start state, and the block benches in benches/blocks/ |
+| studies/ | the studies and document generators run outside CI: the records, figure and datasheet-table scripts, the attribution script, the crossed-corner configuration, the settling floor study (floor.toml, floor.py, floor_table.py), the npn13G2 current-density table, the stationarity run and the CPU table of a sign-off run (cost_table.py) |
 | roamix/ | measurement code the benches call (spice.py, measure.py, netlist.py, model.py) and the production-trim procedure (trim.py) |
 | model/ | the Verilog-A model of the macro (roamix.va) |
 | signoff/ | the two sign-off configurations (roamix.toml for the macro, core.toml for the drawn core), the locked limits and the pending list |
@@ -161,7 +162,7 @@ list, signoff/pending, which CI prints.
 | `make layout_png` | redraws doc/roamix_core_layout.png |
 | `make quadseeds` | quadrature error of the extracted core over 20 mismatch seeds at typical, 10.5 GHz, one line a seed |
 | `make attribution` | splits the quadrature error of typical seed 3 (schematic) by HBT group |
-| `make crossed` | runs each block's shortest bench at the four crossed corners of benches/crossed.toml |
+| `make crossed` | runs each block's shortest bench at the four crossed corners of studies/crossed.toml |
 | `make ft_table` | regenerates doc/ft_table.rst from ngspice runs |
 | `make stationarity` | runs the typical whole-macro bench over two consecutive windows |
 | `make floor` | runs the trim conditions to 20.2 ns at every corner, reads them from every window start and writes the settling floors to doc/floors.csv |
