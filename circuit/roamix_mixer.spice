@@ -17,12 +17,27 @@ XR2   tn   an   vss  rppd  w=1u    l=7.5u     $ 1.95 kohm
 XR3   ap   an   vss  rppd  w=2u    l=4.6u     $ 0.63 kohm, sets 0.42 deg per phase code
 
 * normal pair on ta
-XQ1   cp   ap   ta   vss  npn13G2  Nx=1      $ ft table, at most 0.84 mA per Nx
-XQ2   cn   an   ta   vss  npn13G2  Nx=1      $ ft table, at most 0.84 mA per Nx
+* Each side is four unit instances, because the kit draws one area factor per
+* instance and this pair's offset puts DC into the quad emitters, which the
+* quads turn into carrier. Four draws halve it against one Nx=1 device.
+XQ1A  cp   ap   ta   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ1B  cp   ap   ta   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ1C  cp   ap   ta   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ1D  cp   ap   ta   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ2A  cn   an   ta   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ2B  cn   an   ta   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ2C  cn   an   ta   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ2D  cn   an   ta   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
 
 * cross-coupled pair on tb
-XQ3   cn   ap   tb   vss  npn13G2  Nx=1      $ ft table, at most 0.84 mA per Nx
-XQ4   cp   an   tb   vss  npn13G2  Nx=1      $ ft table, at most 0.84 mA per Nx
+XQ3A  cn   ap   tb   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ3B  cn   ap   tb   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ3C  cn   ap   tb   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ3D  cn   ap   tb   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ4A  cp   an   tb   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ4B  cp   an   tb   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ4C  cp   an   tb   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
+XQ4D  cp   an   tb   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
 
 * wiring
 XCW1  ap   vss  cparasitic  c=10f
@@ -37,14 +52,38 @@ XCW4  tb   vss  cparasitic  c=20f
 .subckt roamix_mixer vcc vss nsig nlo lop lon bbp bbn tp tn ta tb outp outn
 
 * baseband pair
-XQ1   qep  bbp  bep  vss  npn13G2  Nx=2      $ ft table, 0.75 mA per Nx, one mismatch draw for both
-XQ2   qen  bbn  ben  vss  npn13G2  Nx=2      $ ft table, 0.75 mA per Nx, one mismatch draw for both
-XRE   bep  ben  vss  rppd  w=2u    l=0.9u     $ 150 ohm, 46 % switching at 0.15 V typical
+* Eight unit instances a side average the offset that sets most of the
+* carrier, since the kit draws one area factor per instance. At a quarter of
+* the ft-table density they also run cool, and their self-heating, which
+* follows the baseband, was the slowest node after the operating point.
+XQ1A  qep  bbp  bep  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ1B  qep  bbp  bep  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ1C  qep  bbp  bep  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ1D  qep  bbp  bep  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ1E  qep  bbp  bep  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ1F  qep  bbp  bep  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ1G  qep  bbp  bep  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ1H  qep  bbp  bep  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ2A  qen  bbn  ben  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ2B  qen  bbn  ben  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ2C  qen  bbn  ben  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ2D  qen  bbn  ben  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ2E  qen  bbn  ben  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ2F  qen  bbn  ben  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ2G  qen  bbn  ben  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
+XQ2H  qen  bbn  ben  vss  npn13G2  Nx=1      $ 0.19 mA a unit, baseband only
 
-* baseband tails, 1.5 mA each
-* A unit gives 46 uA at the 0.45 V emitter level, so each tail has 33 units.
-XMT1  bep  nsig vss  vss  sg13_hv_nmos  w=10u l=0.5u ng=2 m=33 as=1.55p ad=1.55p ps=10.62u pd=10.62u
-XMT2  ben  nsig vss  vss  sg13_hv_nmos  w=10u l=0.5u ng=2 m=33 as=1.55p ad=1.55p ps=10.62u pd=10.62u
+* degeneration, split about one common tail
+* Two separate tails turned their current mismatch into a DC imbalance at the
+* quad emitters (0.8 of it passes the 150 ohm), which was the largest part
+* of the carrier once the pairs were averaged. With one tail the mismatch is
+* common mode, and only the halves' own mismatch remains.
+XRE1  bep  bt   vss  rppd  w=8u    l=2.06u    $ 75.5 ohm, 151 ohm between emitters, large for matching
+XRE2  ben  bt   vss  rppd  w=8u    l=2.06u    $ 75.5 ohm, 151 ohm between emitters, large for matching
+
+* baseband tail, 3.0 mA
+* A unit gives 45 uA at the 0.38 V tail level, so the tail has 68 units.
+XMT   bt   nsig vss  vss  sg13_hv_nmos  w=10u l=0.5u ng=2 m=68 as=1.55p ad=1.55p ps=10.62u pd=10.62u
 
 * switching quad
 XQ3   outp lop  qep  vss  npn13G2  Nx=1      $ ft table, 1.8 mA per Nx when on
@@ -73,4 +112,5 @@ XCW1  qep  vss  cparasitic  c=20f
 XCW2  qen  vss  cparasitic  c=20f
 XCW3  bep  vss  cparasitic  c=20f
 XCW4  ben  vss  cparasitic  c=20f
+XCW5  bt   vss  cparasitic  c=20f
 .ends roamix_mixer

@@ -16,13 +16,13 @@ Xbias vcc 0 pd nlo nsig vcm vlob roamix_bias
 
 * tail loads, each at its working Vds
 * nlo carries the 256 units of the divider and LO buffer tails. nsig carries
-* 384, which are the mixer tails (4 x 33), the output tails (2 x 110) and the
+* 388, which are the mixer tails (2 x 68), the output tails (2 x 110) and the
 * 31 unit gates that each trim DAC switches onto it at every code (4.05u and
 * 6.3u against the 10u unit, 12.6 and 19.5 units).
 Vdl  dl 0 1.0
 Xtl  dl nlo  0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=256 as=3.1p ad=3.1p ps=20.6u pd=20.6u
 Vds  ds 0 0.45
-Xts  ds nsig 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=384 as=3.1p ad=3.1p ps=20.6u pd=20.6u
+Xts  ds nsig 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=388 as=3.1p ad=3.1p ps=20.6u pd=20.6u
 
 .control
 tran 20p 90n
@@ -37,7 +37,7 @@ let sig90 = 0.9*isig
 meas tran t_lo  when i(Vdl)=lo90 fall=1
 meas tran t_sig when i(Vds)=sig90 fall=1
 let unit_lo = -ilo/256
-let unit_sig = -isig/384
+let unit_sig = -isig/388
 let wake_lo = t_lo - 20.1n
 let wake_sig = t_sig - 20.1n
 let vcm_drop = 2.5 - vcm_lvl

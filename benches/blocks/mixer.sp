@@ -79,14 +79,18 @@ let trim_emit_b = v(tb)
 let out_drop    = vcc_v - (v(outp)+v(outn))/2
 let out_emit    = v(xout.eop)
 print load_drop quad_emit bb_emit trim_emit_a trim_emit_b out_drop out_emit
-let bb_tail_ma  = (@q.xmix.xq1.qnpn13g2[ic] + @q.xmix.xq1.qnpn13g2[ib] + @q.xmix.xq2.qnpn13g2[ic] + @q.xmix.xq2.qnpn13g2[ib])*1e3
+* baseband pair, eight units a side
+let bb_ic1     = @q.xmix.xq1a.qnpn13g2[ic] + @q.xmix.xq1b.qnpn13g2[ic] + @q.xmix.xq1c.qnpn13g2[ic] + @q.xmix.xq1d.qnpn13g2[ic] + @q.xmix.xq1e.qnpn13g2[ic] + @q.xmix.xq1f.qnpn13g2[ic] + @q.xmix.xq1g.qnpn13g2[ic] + @q.xmix.xq1h.qnpn13g2[ic]
+let bb_ic2     = @q.xmix.xq2a.qnpn13g2[ic] + @q.xmix.xq2b.qnpn13g2[ic] + @q.xmix.xq2c.qnpn13g2[ic] + @q.xmix.xq2d.qnpn13g2[ic] + @q.xmix.xq2e.qnpn13g2[ic] + @q.xmix.xq2f.qnpn13g2[ic] + @q.xmix.xq2g.qnpn13g2[ic] + @q.xmix.xq2h.qnpn13g2[ic]
+let bb_ib      = @q.xmix.xq1a.qnpn13g2[ib] + @q.xmix.xq1b.qnpn13g2[ib] + @q.xmix.xq1c.qnpn13g2[ib] + @q.xmix.xq1d.qnpn13g2[ib] + @q.xmix.xq1e.qnpn13g2[ib] + @q.xmix.xq1f.qnpn13g2[ib] + @q.xmix.xq1g.qnpn13g2[ib] + @q.xmix.xq1h.qnpn13g2[ib] + @q.xmix.xq2a.qnpn13g2[ib] + @q.xmix.xq2b.qnpn13g2[ib] + @q.xmix.xq2c.qnpn13g2[ib] + @q.xmix.xq2d.qnpn13g2[ib] + @q.xmix.xq2e.qnpn13g2[ib] + @q.xmix.xq2f.qnpn13g2[ib] + @q.xmix.xq2g.qnpn13g2[ib] + @q.xmix.xq2h.qnpn13g2[ib]
+let bb_tail_ma  = (bb_ic1 + bb_ic2 + bb_ib)*1e3
 let idd_ma      = -i(vcc)*1e3
 print bb_tail_ma idd_ma
 
 * tone, 2 ns settling and two baseband periods
 save v(mp) v(mn) v(outp) v(outn) v(bbp) v(bbn)
 + v(xmix.qep) v(xmix.qen) v(xmix.bep) v(xmix.ben) v(xout.eop) v(xout.eon)
-+ @q.xmix.xq1.qnpn13g2[ic] @q.xmix.xq2.qnpn13g2[ic]
++ @q.xmix.xq1a.qnpn13g2[ic] @q.xmix.xq1b.qnpn13g2[ic] @q.xmix.xq1c.qnpn13g2[ic] @q.xmix.xq1d.qnpn13g2[ic] @q.xmix.xq1e.qnpn13g2[ic] @q.xmix.xq1f.qnpn13g2[ic] @q.xmix.xq1g.qnpn13g2[ic] @q.xmix.xq1h.qnpn13g2[ic] @q.xmix.xq2a.qnpn13g2[ic] @q.xmix.xq2b.qnpn13g2[ic] @q.xmix.xq2c.qnpn13g2[ic] @q.xmix.xq2d.qnpn13g2[ic] @q.xmix.xq2e.qnpn13g2[ic] @q.xmix.xq2f.qnpn13g2[ic] @q.xmix.xq2g.qnpn13g2[ic] @q.xmix.xq2h.qnpn13g2[ic]
 + @q.xout.xq1.qnpn13g2[ic] @q.xout.xq2.qnpn13g2[ic]
 tran 1p 18.6667n 2n
 linearize
@@ -107,8 +111,8 @@ let sideband_ratio_db = db(load_usb/load_lsb)
 * SSB output is estimated as twice the single-mixer sideband.
 let ssb_out_dbm_est = 10*log10((2*out_lsb)^2/2/100/1e-3)
 let load_swing_pk = vecmax(abs(v(mp)-mean(v(mp))))
-let ic1 = @q.xmix.xq1.qnpn13g2[ic]
-let ic2 = @q.xmix.xq2.qnpn13g2[ic]
+let ic1 = @q.xmix.xq1a.qnpn13g2[ic] + @q.xmix.xq1b.qnpn13g2[ic] + @q.xmix.xq1c.qnpn13g2[ic] + @q.xmix.xq1d.qnpn13g2[ic] + @q.xmix.xq1e.qnpn13g2[ic] + @q.xmix.xq1f.qnpn13g2[ic] + @q.xmix.xq1g.qnpn13g2[ic] + @q.xmix.xq1h.qnpn13g2[ic]
+let ic2 = @q.xmix.xq2a.qnpn13g2[ic] + @q.xmix.xq2b.qnpn13g2[ic] + @q.xmix.xq2c.qnpn13g2[ic] + @q.xmix.xq2d.qnpn13g2[ic] + @q.xmix.xq2e.qnpn13g2[ic] + @q.xmix.xq2f.qnpn13g2[ic] + @q.xmix.xq2g.qnpn13g2[ic] + @q.xmix.xq2h.qnpn13g2[ic]
 let bb_switch_frac = vecmax(abs(ic1-ic2)/(ic1+ic2))
 let ic1 = @q.xout.xq1.qnpn13g2[ic]
 let ic2 = @q.xout.xq2.qnpn13g2[ic]
