@@ -14,11 +14,13 @@ Xmixq  vcc vss nsig nlo loqp loqn bbqp bbqn bbqp bbqn gta gtb sl_p sl_n roamix_m
 Xdacp  vcc vss nsig ph4 ph3 ph2 ph1 ph0 pta ptb roamix_trimdac unit_w=4.05u
 Xdacg  vcc vss nsig gn4 gn3 gn2 gn1 gn0 gta gtb roamix_trimdac unit_w=6.3u
 
-* dummy injection loads on the I baseband, matching the two on Q
-* Their emitter nodes are left open: tied to the pins, the idle pairs sit at
-* zero bias, where the self-heating HBT model stops the operating point.
-Xdumi1 vcc vss bbip bbin dum1_a dum1_b vcc vcc roamix_inject
-Xdumi2 vcc vss bbip bbin dum2_a dum2_b vcc vcc roamix_inject
+* dummy attenuators on the I baseband, matching the two on Q
+* The trim pairs' bases sit behind 1.95 kohm, so their capacitance is estimated
+* to move a pin's response by 0.03 deg at 120 MHz, and the dummies leave them out.
+* Copies of the pairs with open emitters idle at zero current, where the
+* self-heating HBT model stopped the operating point at 85 C.
+Xdumi1 vss bbip bbin dum1_p dum1_n roamix_atten
+Xdumi2 vss bbip bbin dum2_p dum2_n roamix_atten
 
 * shared load and output stage
 Xout   vcc vss nsig sl_p sl_n outp outn roamix_outbuf

@@ -5,16 +5,26 @@
 * MOS junctions: as = ad = 0.31u * w / ng, ps = pd = 2 * (w / ng + 0.31u)
 
 * ----------------------------------------------------------------------------
+* Trim attenuator, 1/7.6 differential
+* ----------------------------------------------------------------------------
+* The shunt arm carries no common-mode current, so the trim bases keep the
+* baseband common mode less a few mV of base-current drop.
+.subckt roamix_atten vss tp tn ap an
+XR1   tp   ap   vss  rppd  w=1u    l=7.5u     $ 1.95 kohm, light load on the pin
+XR2   tn   an   vss  rppd  w=1u    l=7.5u     $ 1.95 kohm
+XR3   ap   an   vss  rppd  w=2u    l=4.6u     $ 0.63 kohm, sets 0.42 deg per phase code
+
+* wiring
+XCW1  ap   vss  cparasitic  c=10f
+XCW2  an   vss  cparasitic  c=10f
+.ends roamix_atten
+
+* ----------------------------------------------------------------------------
 * Trim injection: attenuator and two trim pairs
 * ----------------------------------------------------------------------------
 .subckt roamix_inject vcc vss tp tn ta tb cp cn
 
-* attenuator, 1/7.6 differential
-* The shunt arm carries no common-mode current, so the trim bases keep the
-* baseband common mode less a few mV of base-current drop.
-XR1   tp   ap   vss  rppd  w=1u    l=7.5u     $ 1.95 kohm, light load on the pin
-XR2   tn   an   vss  rppd  w=1u    l=7.5u     $ 1.95 kohm
-XR3   ap   an   vss  rppd  w=2u    l=4.6u     $ 0.63 kohm, sets 0.42 deg per phase code
+XATT  vss  tp   tn   ap   an   roamix_atten
 
 * normal pair on ta
 * Each side is four unit instances, because the kit draws one area factor per
@@ -40,8 +50,6 @@ XQ4C  cp   an   tb   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband 
 XQ4D  cp   an   tb   vss  npn13G2  Nx=1      $ at most 0.21 mA a unit, baseband only
 
 * wiring
-XCW1  ap   vss  cparasitic  c=10f
-XCW2  an   vss  cparasitic  c=10f
 XCW3  ta   vss  cparasitic  c=20f
 XCW4  tb   vss  cparasitic  c=20f
 .ends roamix_inject
