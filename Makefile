@@ -13,7 +13,7 @@ export PYTHON_EXE
 # one BLAS thread for the unit tests too, as every bench and study sets its own
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all python kit blocks ssb model records record_model record_power record_map record_yield quadseeds attribution ft_table stationarity floor floor_step layout layout_png extract crossed figures test unit signoff clean
+.PHONY: all python kit blocks ssb model records record_model record_power record_map record_yield quadseeds attribution ft_table stationarity floor floor_step burst layout layout_png extract crossed figures test unit signoff clean
 
 all: kit blocks ssb
 
@@ -139,6 +139,12 @@ floor: kit extract
 	signoff sim studies/floor.toml floor --corner slow_cold --samples 3 -j 3 --out $(FLOOR)/slow_cold
 	signoff sim studies/floor.toml floor --corner fast_hot --samples 3 -j 3 --out $(FLOOR)/fast_hot
 	$(PYTHON) studies/floor_table.py $(FLOOR) --write doc/floors.csv "make floor on $$(git rev-parse --short HEAD)"
+
+# image and carrier after PD release on two typical samples, outside CI (writes doc/records/burst.txt)
+BURST := build/burst
+burst: kit extract
+	signoff sim studies/burst.toml burst --corner tt --samples 2 -j 2 --out $(BURST)
+	$(PYTHON) studies/burst.py $(BURST) doc/records/burst.txt
 
 # the same typical runs at a 2 ps step, compared with the floor runs
 floor_step: floor

@@ -12,6 +12,9 @@ from roamix.trim import gain_table, phase_table
 F_BB = 120e6
 CODES = range(32)
 
+# reference for the baseband phase, far below every pole of the path
+F_LOW = 1e6
+
 # LO levels at the quad bases: high, low and balanced
 LO_HIGH = 0.3
 LO_LOW = 0.7
@@ -88,9 +91,9 @@ def _excite(channel):
                       "alter Vsbqn acphase = 180"])
 
 
-def _transfer(session, name):
+def _transfer(session, name, freq=F_BB):
     lines = session.command(
-        f"ac lin 1 {F_BB} {F_BB}\n"
+        f"ac lin 1 {freq} {freq}\n"
         f"let h = v(soutp) - v(soutn)\n"
         f"let hr = real(h)\nlet hi = imag(h)\n"
         f"echo \"{name}_re = $&hr\"\necho \"{name}_im = $&hi\"\ndestroy")
@@ -101,9 +104,10 @@ def _transfer(session, name):
 class Replica:
     """Code steps of the replica, measured code by code and kept.
 
-    The I path is measured first, at mid codes. Each code's transfer then
-    comes from its own AC run, which takes a fresh operating point, so the
-    order of the codes does not change the values.
+    The I path is measured first, at mid codes, at 120 MHz and at 1 MHz.
+    Each code's transfer then comes from its own AC run, which takes a
+    fresh operating point, so the order of the codes does not change the
+    values.
     """
 
     def __init__(self, session, vdd):
@@ -115,8 +119,10 @@ class Replica:
         session.command(_set_lo(vdd, "high", "mid"))
         session.command(_excite("i"))
         self.main_i = _transfer(session, "hi")
-        if abs(self.main_i) < MIN_GAIN:
-            raise RuntimeError(f"replica passes no signal (gain {abs(self.main_i):.3g}): "
+        self.main_low = _transfer(session, "hl", F_LOW)
+        if min(abs(self.main_i), abs(self.main_low)) < MIN_GAIN:
+            raise RuntimeError(f"replica passes no signal (gain {abs(self.main_i):.3g} at "
+                               f"120 MHz, {abs(self.main_low):.3g} at 1 MHz): "
                                "its bias or operating point failed")
 
     def measure(self, phase_codes=(), gain_codes=()):
@@ -143,7 +149,12 @@ class Replica:
             self.q_path[code] = _transfer(self.session, f"hg{code}")
 
     def tables(self):
-        """(phase_table_rad, gain_table_db, theta_b), each table a dict of the measured codes."""
+        """(phase_table_rad, gain_table_db, theta_b), each table a dict of the measured codes.
+
+        theta_b is the I path's phase at 120 MHz against 1 MHz, so the
+        polarity of the held quad state drops out. The imbalance does not
+        see that polarity, but the carrier null would reverse both offsets.
+        """
         missing = {15, 16} - (set(self.injected) & set(self.q_path))
         if missing:
             raise RuntimeError(f"replica codes {sorted(missing)} not measured yet")
@@ -151,7 +162,7 @@ class Replica:
         if abs(reference) < MIN_GAIN:
             raise RuntimeError(f"replica Q path passes no signal (gain {abs(reference):.3g})")
         return (phase_table(self.injected, self.main_i), gain_table(self.q_path),
-                float(np.angle(self.main_i)))
+                float(np.angle(self.main_i / self.main_low)))
 
 
 def sweep(session, vdd):
@@ -159,8 +170,8 @@ def sweep(session, vdd):
 
     Both tables hold all 32 codes and take their zero from codes 15 and 16,
     whose net injections are -1 and +1 units (see roamix.trim). theta_b is
-    the phase of the I baseband at the output at 120 MHz, which holds the
-    baseband-to-output delay.
+    the phase of the I baseband at the output at 120 MHz against 1 MHz,
+    which holds the baseband-to-output delay.
     """
     replica = Replica(session, vdd)
     replica.measure(phase_codes=CODES)

@@ -42,6 +42,56 @@ def imbalance(W, S, theta_b):
 
 
 # -----------------------------------------------------------------------------
+# Carrier null
+# -----------------------------------------------------------------------------
+
+def null_offsets(carrier, wanted, theta_b, amplitude, image=0.0):
+    """Differential DC offsets (dci, dcq) in volts that null the carrier of one run.
+
+    carrier, wanted and image are the output_tones() phasors at f_lo,
+    f_lo - f_bb and f_lo + f_bb, theta_b is the baseband phase as
+    imbalance() takes it and amplitude A the peak differential baseband (V).
+    A DC level x (V) on the I input gives x G_I at f_lo and one on Q gives
+    x G_Q. With I = cos and Q = sin, as in model_output(), the sidebands are
+    W = A (G_I + j G_Q) / 2 exp(-j theta_b) and
+    S = A (G_I - j G_Q) / 2 exp(j theta_b),
+    so with the image at zero G_Q = -j G_I and the carrier is
+    G_I (o_I - j o_Q). The image, where it is given, makes the solution
+    exact for any imbalance. The result is (-o_I, -o_Q).
+
+    theta_b must be the baseband phase against DC. A baseband phase that
+    carries a polarity flip leaves the imbalance unchanged but doubles the
+    carrier.
+    """
+    inputs = {"carrier": carrier, "wanted": wanted, "image": image, "theta_b": theta_b,
+              "amplitude": amplitude}
+    for name, value in inputs.items():
+        if not isinstance(value, numbers.Number) or isinstance(value, bool):
+            raise ValueError(f"{name} holds {value!r}, not a number")
+        if not np.isfinite(value):
+            raise ValueError(f"{name} ({value}) is not finite")
+    for name in ("theta_b", "amplitude"):
+        if not isinstance(inputs[name], numbers.Real):
+            raise ValueError(f"{name} ({inputs[name]}) must be real")
+    if not amplitude > 0:
+        raise ValueError(f"baseband amplitude {amplitude} must be positive")
+    if wanted == 0:
+        raise ValueError("wanted sideband W is zero")
+    if not abs(image) < abs(wanted):
+        raise ValueError(f"the wanted sideband ({abs(wanted):.4g}) is not above "
+                         f"the image ({abs(image):.4g})")
+
+    theta_b, amplitude = float(theta_b), float(amplitude)
+    lower = 2 * wanted * np.exp(1j * theta_b) / amplitude
+    upper = 2 * image * np.exp(-1j * theta_b) / amplitude
+    gain_i = (lower + upper) / 2
+    gain_q = (lower - upper) / 2j
+    matrix = np.array([[gain_i.real, gain_q.real], [gain_i.imag, gain_q.imag]])
+    dci, dcq = np.linalg.solve(matrix, [-np.real(carrier), -np.imag(carrier)])
+    return float(dci), float(dcq)
+
+
+# -----------------------------------------------------------------------------
 # Code choice
 # -----------------------------------------------------------------------------
 
@@ -211,17 +261,20 @@ def _transfers(values, name):
 # Signal model
 # -----------------------------------------------------------------------------
 
-def model_output(t, f_lo, f_bb, g, phi, c=0.0, g_trim_db=0.0, delay=0.0):
+def model_output(t, f_lo, f_bb, g, phi, c=0.0, g_trim_db=0.0, delay=0.0, offset_i=0.0,
+                 offset_q=0.0):
     """Modulator output (I + c Q) cos(w t) + k (1 + g) Q sin(w t + phi).
 
-    I = cos(w_bb (t - delay)), Q = sin(w_bb (t - delay)) and
-    k = 10^(g_trim_db / 20). The injection c is taken ahead of the gain
-    trim, so it is not scaled by k.
+    I = cos(w_bb (t - delay)) + offset_i, Q = sin(w_bb (t - delay)) + offset_q
+    and k = 10^(g_trim_db / 20). The offsets are DC at the baseband inputs
+    in units of the baseband amplitude, so the trim takes them as it takes
+    the tone. The injection c is taken ahead of the gain trim, so it is not
+    scaled by k.
     """
     t = np.asarray(t, dtype=float)
     baseband = 2 * np.pi * f_bb * (t - delay)
     carrier = 2 * np.pi * f_lo * t
-    i_path = np.cos(baseband)
-    q_path = np.sin(baseband)
+    i_path = np.cos(baseband) + offset_i
+    q_path = np.sin(baseband) + offset_q
     gain = 10 ** (g_trim_db / 20) * (1 + g)
     return (i_path + c * q_path) * np.cos(carrier) + gain * q_path * np.sin(carrier + phi)

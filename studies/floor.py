@@ -19,14 +19,12 @@ from common import Context  # noqa: E402
 
 from roamix.measure import output_tones, sideband_fit  # noqa: E402
 from roamix.spice import read_wrdata  # noqa: E402
+from roamix.trim import null_offsets  # noqa: E402
 import trim  # noqa: E402
 
 T_LONG       = 20.2e-9
 START_STEP   = 0.25e-9
 FIRST_START  = 2e-9
-
-# ends run long: the worst end and the opposite one
-LONG_ENDS = [(2.375, 85), (2.625, -20)]
 
 COLUMNS = ["run", "vdd", "temp", "ph", "gn", "start_ns",
            "wanted_re", "wanted_im", "image_re", "image_im", "carrier_re", "carrier_im"]
@@ -94,18 +92,23 @@ def main(argv):
     bench = trim.Trim(context, step=step)
     print(f"maximum step {step}, runs to {T_LONG * 1e9:.1f} ns")
 
-    # the untrimmed reading from the first start feeds the procedure, as in the trim bench
+    # the procedure and the carrier null read as in the trim bench
     time, vout = bench.wave(trim.TRIM_VDD, trim.TRIM_TEMP, 16, 16, T_LONG)
     _, wanted, image = sideband_fit(time, vout, trim.F_LO, trim.F_BB, trim.READ_UNTRIMMED)
-    result, _, _ = trim.choose_codes(context, wanted, image)
+    result, _, _, theta_b = trim.run_procedure(context, wanted, image)
     ph, gn = result.phase_code, result.gain_code
-    bench.wave(trim.TRIM_VDD, trim.TRIM_TEMP, ph, gn, T_LONG)
-    for vdd, temp in LONG_ENDS:
-        bench.wave(vdd, temp, ph, gn, T_LONG)
+    time, vout = bench.wave(trim.TRIM_VDD, trim.TRIM_TEMP, ph, gn, T_LONG)
+    tones = output_tones(time, vout, trim.F_LO, trim.F_BB, trim.READ_TRIMMED)
+    dci, dcq = null_offsets(tones[(1, 0)], tones[(1, -1)], theta_b, trim.BASEBAND_PEAK,
+                            image=tones[(1, 1)])
+    for vdd, temp in trim.ENDS:
+        bench.wave(vdd, temp, ph, gn, T_LONG, dci, dcq)
 
     print(f"windows = {write_csv(context.dir)}")
     print(f"phase_code = {ph}")
     print(f"gain_code = {gn}")
+    print(f"dci_mv = {dci * 1e3:.3f}")
+    print(f"dcq_mv = {dcq * 1e3:.3f}")
     return 0
 
 

@@ -8,9 +8,9 @@ import math
 import numpy as np
 import pytest
 
-from roamix.measure import phasor, sideband_suppression
+from roamix.measure import output_tones, phasor, sideband_suppression
 from roamix.trim import (CodesNeeded, TrimResult, codes, gain_table, imbalance, model_output,
-                         phase_table)
+                         null_offsets, phase_table)
 
 F_LO = 5.25e9
 F_BB = 120e6
@@ -56,6 +56,18 @@ def test_model_trims():
     expected = ((i_path + 0.01 * q_path) * np.cos(carrier)
                 + 2 * 1.05 * q_path * np.sin(carrier + 0.02))
     out = model_output(t, F_LO, F_BB, 0.05, 0.02, c=0.01, g_trim_db=20 * math.log10(2), delay=0.1e-9)
+    assert out == pytest.approx(expected, abs=1e-12)
+
+
+def test_model_offsets_pass_the_trim():
+    t = np.array([0.3e-9, 1.7e-9])
+    i_path = np.cos(2 * np.pi * F_BB * (t - 0.1e-9)) + 0.04
+    q_path = np.sin(2 * np.pi * F_BB * (t - 0.1e-9)) - 0.03
+    carrier = 2 * np.pi * F_LO * t
+    expected = ((i_path + 0.01 * q_path) * np.cos(carrier)
+                + 2 * 1.05 * q_path * np.sin(carrier + 0.02))
+    out = model_output(t, F_LO, F_BB, 0.05, 0.02, c=0.01, g_trim_db=20 * math.log10(2),
+                       delay=0.1e-9, offset_i=0.04, offset_q=-0.03)
     assert out == pytest.approx(expected, abs=1e-12)
 
 
@@ -251,6 +263,140 @@ def test_partial_table_rejects(phase, gain, measured_at, message):
     with pytest.raises(ValueError, match=message) as raised:
         codes(0.01, 0.01, phase, gain, measured_at=measured_at)
     assert not isinstance(raised.value, CodesNeeded)
+
+
+# -----------------------------------------------------------------------------
+# Carrier null
+# -----------------------------------------------------------------------------
+
+# 0.15 V peak differential, with unequal offsets so that a swap shows
+AMPLITUDE      = 0.15
+OFFSET_I       = 6.0e-3
+OFFSET_Q       = -2.5e-3
+OFFSET_TOL     = 1e-6
+TRIM_DC_STEP   = 0.2e-3
+
+
+def carrier_run(t, g, phi, delay, trim_codes, offsets=(0.0, 0.0), trim_dc_step=0.0):
+    """output_tones() of the model at trim_codes with the planted offsets plus offsets (V).
+
+    trim_dc_step moves each input's offset with its trim code, as the trim
+    pairs' own DC does.
+    """
+    phase_code, gain_code = trim_codes
+    offset_i = OFFSET_I + trim_dc_step * (phase_code - MID) + offsets[0]
+    offset_q = OFFSET_Q + trim_dc_step * (gain_code - MID) + offsets[1]
+    out = model_output(t, F_LO, F_BB, g, phi, c=math.tan(PHASE_TABLE[phase_code]),
+                       g_trim_db=GAIN_TABLE[gain_code], delay=delay,
+                       offset_i=offset_i / AMPLITUDE, offset_q=offset_q / AMPLITUDE)
+    # the model holds no other tones
+    return output_tones(t, out, F_LO, F_BB, T0, harmonics=(1,), offsets=(-1, 0, 1))
+
+
+def carrier_dbc(tones):
+    return 20 * math.log10(abs(tones[(1, -1)]) / abs(tones[(1, 0)]))
+
+
+def solve(tones, theta_b, with_image=True):
+    image = tones[(1, 1)] if with_image else 0.0
+    return null_offsets(tones[(1, 0)], tones[(1, -1)], theta_b, AMPLITUDE, image=image)
+
+
+@pytest.mark.parametrize("g, phi_deg, delay, trim_codes", [
+    (0.055, -2.1, 0.37e-9, (21, 10)),
+    (-0.047, 1.9, 1.1e-9, (11, 21)),
+    (0.055, -2.1, 0.37e-9, (MID, MID)),
+])
+def test_null_offsets_from_known_offsets(g, phi_deg, delay, trim_codes):
+    t = uneven_time(12e-9, 1.5e-12, seed=7)
+    phi = math.radians(phi_deg)
+    theta_b = baseband_phase(t, delay)
+    tones = carrier_run(t, g, phi, delay, trim_codes)
+    raw = carrier_dbc(tones)
+    assert 20 < raw < 35
+
+    offsets = solve(tones, theta_b)
+    assert offsets == pytest.approx((-OFFSET_I, -OFFSET_Q), abs=OFFSET_TOL)
+    assert carrier_dbc(carrier_run(t, g, phi, delay, trim_codes, offsets)) > 100
+
+
+def test_null_offsets_without_image_hold_once_trimmed():
+    # the residual image (57 dBc) leaves 0.15 % of the offsets
+    t = uneven_time(12e-9, 1.5e-12, seed=7)
+    g, phi, delay, trim_codes = 0.055, math.radians(-2.1), 0.37e-9, (21, 10)
+    tones = carrier_run(t, g, phi, delay, trim_codes)
+    offsets = solve(tones, baseband_phase(t, delay), with_image=False)
+    assert offsets == pytest.approx((-OFFSET_I, -OFFSET_Q), rel=0.005)
+    assert carrier_dbc(carrier_run(t, g, phi, delay, trim_codes, offsets)) > 70
+
+
+MISTAKES = {
+    "factor of 2": lambda dci, dcq: (2 * dci, 2 * dcq),
+    "I and Q swapped": lambda dci, dcq: (dcq, dci),
+    "sign": lambda dci, dcq: (-dci, -dcq),
+}
+
+
+@pytest.mark.parametrize("mistake", MISTAKES)
+def test_null_offsets_check_catches(mistake):
+    t = uneven_time(12e-9, 1.5e-12, seed=7)
+    g, phi, delay, trim_codes = 0.055, math.radians(-2.1), 0.37e-9, (21, 10)
+    tones = carrier_run(t, g, phi, delay, trim_codes)
+    wrong = MISTAKES[mistake](*solve(tones, baseband_phase(t, delay)))
+    assert wrong != pytest.approx((-OFFSET_I, -OFFSET_Q), abs=OFFSET_TOL)
+    assert carrier_dbc(carrier_run(t, g, phi, delay, trim_codes, wrong)) < carrier_dbc(tones) + 3
+
+
+@pytest.mark.parametrize("error, at_most_db", [(math.pi, -5.9), ("sign", 6)])
+def test_null_offsets_need_the_baseband_phase_against_dc(error, at_most_db):
+    # a polarity flip in theta_b doubles the carrier, a delay of the wrong sign leaves most of it
+    t = uneven_time(12e-9, 1.5e-12, seed=7)
+    g, phi, delay, trim_codes = 0.055, math.radians(-2.1), 0.37e-9, (21, 10)
+    theta_b = baseband_phase(t, delay)
+    wrong_phase = -theta_b if error == "sign" else theta_b + error
+    tones = carrier_run(t, g, phi, delay, trim_codes)
+    offsets = solve(tones, wrong_phase)
+    nulled = carrier_dbc(carrier_run(t, g, phi, delay, trim_codes, offsets))
+    assert nulled < carrier_dbc(tones) + at_most_db
+
+
+def test_offsets_solved_at_mid_codes_miss_the_chosen_codes():
+    # the trim pairs' DC moves 0.2 mV a code, and the untrimmed axes are phi/2 off
+    t = uneven_time(12e-9, 1.5e-12, seed=7)
+    g, phi, delay, trim_codes = 0.055, math.radians(-2.1), 0.37e-9, (21, 10)
+    theta_b = baseband_phase(t, delay)
+    untrimmed = carrier_run(t, g, phi, delay, (MID, MID), trim_dc_step=TRIM_DC_STEP)
+    confirming = carrier_run(t, g, phi, delay, trim_codes, trim_dc_step=TRIM_DC_STEP)
+    from_untrimmed = solve(untrimmed, theta_b, with_image=False)
+    from_confirming = solve(confirming, theta_b)
+
+    def nulled(offsets):
+        return carrier_dbc(carrier_run(t, g, phi, delay, trim_codes, offsets,
+                                       trim_dc_step=TRIM_DC_STEP))
+
+    assert nulled(from_untrimmed) < carrier_dbc(confirming) + 20
+    assert nulled(from_confirming) > 100
+    assert from_confirming == pytest.approx((-OFFSET_I - TRIM_DC_STEP * 5,
+                                             -OFFSET_Q + TRIM_DC_STEP * 6), abs=OFFSET_TOL)
+
+
+@pytest.mark.parametrize("carrier, wanted, theta_b, amplitude, image, message", [
+    (0.01, 0.0, 0.0, 0.15, 0.0, "wanted sideband W is zero"),
+    (0.01, 0.5, 0.0, 0.15, 0.5j, "not above the image"),
+    (complex("nan"), 0.5, 0.0, 0.15, 0.0, "carrier .* not finite"),
+    (0.01, float("inf"), 0.0, 0.15, 0.0, "wanted .* not finite"),
+    (0.01, 0.5, float("nan"), 0.15, 0.0, "theta_b .* not finite"),
+    (0.01, 0.5, 0.0, float("nan"), 0.0, "amplitude .* not finite"),
+    (0.01, 0.5, 0.0, 0.0, 0.0, "must be positive"),
+    (0.01, 0.5, 0.0, -0.15, 0.0, "must be positive"),
+    (0.01, 0.5, 0.3j, 0.15, 0.0, "theta_b .* must be real"),
+    (None, 0.5, 0.0, 0.15, 0.0, "not a number"),
+    (0.01, "0.5", 0.0, 0.15, 0.0, "not a number"),
+    (0.01, 0.5, True, 0.15, 0.0, "not a number"),
+])
+def test_null_offsets_rejects(carrier, wanted, theta_b, amplitude, image, message):
+    with pytest.raises(ValueError, match=message):
+        null_offsets(carrier, wanted, theta_b, amplitude, image=image)
 
 
 # -----------------------------------------------------------------------------
