@@ -13,7 +13,7 @@ export PYTHON_EXE
 # one BLAS thread for the unit tests too, as every bench and study sets its own
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all python kit blocks ssb model records record_model record_power record_map record_yield quadseeds attribution ft_table stationarity floor floor_step burst layout layout_png extract crossed figures test unit signoff clean
+.PHONY: all python kit blocks ssb model records record_model record_power record_map record_yield quadseeds attribution ft_table stationarity floor floor_step burst layout layout_png extract crossed figures spurs test unit signoff clean
 
 all: kit blocks ssb
 
@@ -178,12 +178,19 @@ crossed: kit extract
 	done
 
 # datasheet figures from their own runs (writes doc/figures/*.png)
+# The ssb run with one sample also runs tt without mismatch, and the spectrum
+# shows the two together.
 FIGURES := build/figures
 figures: kit extract
-	signoff sim signoff/roamix.toml ssb --corner tt -j 1 --out $(FIGURES)/ssb
+	signoff sim signoff/roamix.toml ssb --corner tt --samples 1 -j 2 --out $(FIGURES)/ssb
 	signoff sim signoff/roamix.toml wakeup --corner tt -j 2 --out $(FIGURES)/wakeup
 	signoff sim signoff/core.toml divide --corner tt --samples 20 --at fin=10.5e9 -j 2 --out $(FIGURES)/quadseeds
 	$(PYTHON) studies/figures.py $(FIGURES)
+
+# trim bench tones of the whole sign-off over corners and samples (writes doc/spurs.rst)
+spurs: python
+	$(PYTHON) studies/spur_table.py build/signoff/roamix --out doc/spurs.rst \
+	  --label "the whole sign-off of signoff/roamix.toml on commit $$(git rev-parse --short HEAD)"
 
 test: unit signoff
 

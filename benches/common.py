@@ -19,7 +19,7 @@ STIMULUS = os.path.join(ROOT, "benches", "macro.inc")
 DIVIDER_STATE = os.path.join(ROOT, "benches", "divider_state.inc")
 
 # outputs of the record and figure targets
-GENERATED = ("doc/records", "doc/figures")
+GENERATED = ("doc/records", "doc/figures", "doc/spurs.rst")
 
 
 class Context:

@@ -34,6 +34,7 @@ F_WANTED      = F_LO - F_BB
 T_WINDOW      = 2e-9
 F_SPAN        = 20e9
 FLOOR_DBM     = -100.0
+SSB_SAMPLE    = 1
 
 TOL_DB        = 1.0
 
@@ -183,53 +184,83 @@ def save(figure, text, path):
     return path
 
 
-def spectrum_figure(out, commit, path):
-    folder = run_folder(out, "ssb", "tt")
+def fitted_spectrum(folder):
+    """Return ({tone: dBm}, [(n, k)], suppression_dbc) of one ssb run.
+
+    The LO is 43.75 baseband periods, so a plain transform of one period
+    leaks the wanted tone's negative-frequency half about -49 dBc into
+    every bin near the carrier. The tones are fitted jointly instead, as
+    the ssb bench does.
+    """
     wave = read_wrdata(folder / "ssb_out.txt", ["vout"])
     suppression = log_value(folder / "post.log", "suppression_dbc")
-
-    # The LO is 43.75 baseband periods, so a plain transform of one period
-    # leaks the wanted tone's negative-frequency half about -49 dBc into
-    # every bin near the carrier. The tones are fitted jointly instead, as
-    # the ssb bench does.
     fitted = output_tones(wave["time"], wave["vout"], F_LO, F_BB, T_WINDOW)
-    tones = list(fitted)
-    fit_frequency = np.array([n * F_LO + k * F_BB for n, k in tones])
-    fit = {tone: dbm_from_peak(abs(value)) for tone, value in fitted.items()}
-    fit_suppression = fit[(1, -1)] - fit[(1, 1)]
+    levels = {tone: dbm_from_peak(abs(value)) for tone, value in fitted.items()}
+    fit_suppression = levels[(1, -1)] - levels[(1, 1)]
     if abs(fit_suppression - suppression) > 0.01:
-        raise RuntimeError(f"tone fit gives {fit_suppression:.2f} dBc where the bench "
-                           f"printed {suppression:.2f} dBc")
+        raise RuntimeError(f"{folder}: tone fit gives {fit_suppression:.2f} dBc where the "
+                           f"bench printed {suppression:.2f} dBc")
+    return levels, list(fitted), suppression
+
+
+def spectrum_figure(out, commit, path):
+    nominal_folder = run_folder(out, "ssb", "tt")
+    sample_folder = run_folder(out, "ssb", f"tt_sample_{SSB_SAMPLE}")
+    nominal, tones, nominal_dbc = fitted_spectrum(nominal_folder)
+    sample, sample_tones, sample_dbc = fitted_spectrum(sample_folder)
+    if sample_tones != tones:
+        raise ValueError("the ssb runs were fitted with different tones")
+    netlists = {netlist_kind(nominal_folder), netlist_kind(sample_folder)}
+    if len(netlists) != 1:
+        raise ValueError(f"the ssb runs differ in netlist: {sorted(netlists)}")
+
+    frequency = np.array([n * F_LO + k * F_BB for n, k in tones])
+    shown = frequency <= F_SPAN
+    nominal_levels = np.maximum(np.array([nominal[tone] for tone in tones]), FLOOR_DBM)
+    sample_levels = np.maximum(np.array([sample[tone] for tone in tones]), FLOOR_DBM)
+
+    def relative(levels, tone):
+        return levels[tone] - levels[(1, -1)]
 
     figure, axes = new_figure()
-    shown = fit_frequency <= F_SPAN
-    levels = np.maximum(np.array(list(fit.values())), FLOOR_DBM)
-    axes.vlines(fit_frequency[shown] / 1e9, FLOOR_DBM, levels[shown], color="tab:blue",
+    axes.vlines(frequency[shown] / 1e9, FLOOR_DBM, nominal_levels[shown], color="tab:blue",
                 linewidth=1.0)
-    axes.plot(fit_frequency[shown] / 1e9, levels[shown], "o", color="tab:blue", markersize=3)
+    axes.plot(frequency[shown] / 1e9, nominal_levels[shown], "o", color="tab:blue",
+              markersize=3,
+              label=f"no mismatch: image {relative(nominal, (1, 1)):.1f} dBc, "
+                    f"LO {relative(nominal, (1, 0)):.1f} dBc")
+    axes.plot(frequency[shown] / 1e9, sample_levels[shown], "x", color="tab:red",
+              markersize=5,
+              label=f"mismatch sample {SSB_SAMPLE}: image {relative(sample, (1, 1)):.1f} "
+                    f"dBc, LO {relative(sample, (1, 0)):.1f} dBc")
 
     marks = [("wanted", (1, -1), (15, 5)), ("LO", (1, 0), (30, 20)),
              ("image", (1, 1), (40, -25))]
     for label, tone, offset in marks:
-        frequency = fit_frequency[tones.index(tone)]
-        axes.annotate(f"{label} {frequency / 1e9:.2f} GHz, {fit[tone]:.1f} dBm",
-                      (frequency / 1e9, fit[tone]), xytext=offset, textcoords="offset points",
-                      fontsize=8, bbox={"boxstyle": "round", "facecolor": "white",
-                                        "edgecolor": "none"},
+        level = max(nominal[tone], sample[tone])
+        axes.annotate(f"{label} {frequency[tones.index(tone)] / 1e9:.2f} GHz",
+                      (frequency[tones.index(tone)] / 1e9, level), xytext=offset,
+                      textcoords="offset points", fontsize=8,
+                      bbox={"boxstyle": "round", "facecolor": "white", "edgecolor": "none"},
                       arrowprops={"arrowstyle": "-", "linewidth": 0.6})
 
     axes.set_xlim(0, F_SPAN / 1e9)
     axes.set_ylim(FLOOR_DBM, 10)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("dBm into 100 ohm differential")
-    axes.set_title(f"Output spectrum at typical, image {fit[(1, 1)] - fit[(1, -1)]:.1f} dBc, "
-                   f"LO {fit[(1, 0)] - fit[(1, -1)]:.1f} dBc", fontsize=10)
+    axes.set_title(f"Output spectrum at typical, without mismatch and with mismatch sample "
+                   f"{SSB_SAMPLE}", fontsize=10)
     axes.grid(alpha=0.3)
-    command = f"signoff sim signoff/roamix.toml ssb --corner tt -j 1 --out {out}"
-    text = caption(command, "tt", netlist_kind(folder), commit)
+    axes.legend(loc="upper right", fontsize=8)
+    command = (f"signoff sim signoff/roamix.toml ssb --corner tt --samples {SSB_SAMPLE} "
+               f"-j 2 --out {out}")
+    text = caption(command, f"tt (blue stems) and tt_sample_{SSB_SAMPLE} (red crosses)",
+                   netlists.pop(), commit)
     harmonics = ", ".join(str(n) for n in HARMONICS)
     text += (f"\none baseband period from 2 ns, tones at ({harmonics}) x 5.25 GHz + k x 120 MHz "
-             f"fitted jointly (k = {min(OFFSETS)} to {max(OFFSETS)}), {suppression:.2f} dBc")
+             f"fitted jointly (k = {min(OFFSETS)} to {max(OFFSETS)})\nsuppression "
+             f"{nominal_dbc:.2f} dBc (tt) and {sample_dbc:.2f} dBc (tt_sample_{SSB_SAMPLE}), "
+             f"as the bench printed")
     return save(figure, text, path)
 
 

@@ -12,9 +12,9 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                                 "studies"))
 
-from figures import (header_value, log_value, netlist_kind, quadrature_figure,  # noqa: E402
-                     read_record, relative_db, seed_summary, spectrum_figure,
-                     wakeup_figure)
+from figures import (fitted_spectrum, header_value, log_value, netlist_kind,  # noqa: E402
+                     quadrature_figure, read_record, relative_db, seed_summary,
+                     spectrum_figure, wakeup_figure)
 
 F_LO   = 5.25e9
 F_BB   = 120e6
@@ -26,6 +26,38 @@ T0     = 2e-9
 # Spectrum
 # -----------------------------------------------------------------------------
 
+def ssb_run(folder, image_dbc, printed_dbc):
+    """An ssb run folder whose output holds the wanted tone, the LO and an image."""
+    folder.mkdir(parents=True)
+    time = np.arange(0, T0 + PERIOD + 50e-12, 2e-12)
+    wanted = 0.15
+    vout = (wanted * np.cos(2 * np.pi * (F_LO - F_BB) * time)
+            + wanted * 10 ** (-image_dbc / 20) * np.cos(2 * np.pi * (F_LO + F_BB) * time + 0.4)
+            + 0.003 * np.cos(2 * np.pi * F_LO * time))
+    (folder / "ssb_out.txt").write_text(
+        "time vout\n" + "".join(f"{t:.6e} {v:.10e}\n" for t, v in zip(time, vout)))
+    (folder / "post.log").write_text(f"suppression_dbc = {printed_dbc:.2f}\n")
+    return folder
+
+
+def test_spectrum_fit_known_answer(tmp_path):
+    levels, tones, printed = fitted_spectrum(ssb_run(tmp_path / "tt", 42.0, 42.0))
+    assert printed == 42.0
+    assert (1, -1) in tones and (1, 1) in tones
+    assert levels[(1, -1)] - levels[(1, 1)] == pytest.approx(42.0, abs=0.01)
+    assert levels[(1, -1)] - levels[(1, 0)] == pytest.approx(33.98, abs=0.01)
+    assert levels[(1, -1)] == pytest.approx(10 * math.log10(0.15 ** 2 / 200 / 1e-3), abs=0.01)
+
+
+def test_spectrum_fit_against_the_printed_figure(tmp_path):
+    # the mismatch sample's post.log is checked against its own wave, not the nominal's
+    ssb_run(tmp_path / "spec" / "ssb" / "tt", 52.0, 52.0)
+    ssb_run(tmp_path / "spec" / "ssb" / "tt_sample_1", 38.0, 52.0)
+    with pytest.raises(RuntimeError, match="tt_sample_1: tone fit gives 38.00 dBc"):
+        spectrum_figure(tmp_path, "commit 0", tmp_path / "spectrum.png")
+    assert not (tmp_path / "spectrum.png").exists()
+
+
 def test_missing_or_garbled_ssb_record_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         spectrum_figure(tmp_path, "commit 0", tmp_path / "spectrum.png")
@@ -33,6 +65,12 @@ def test_missing_or_garbled_ssb_record_fails(tmp_path):
     folder = tmp_path / "spec" / "ssb" / "tt"
     folder.mkdir(parents=True)
     (folder / "ssb_out.txt").write_text("time vout\n0 0.1\n1e-12 nan\n")
+    with pytest.raises(FileNotFoundError, match="tt_sample_1"):
+        spectrum_figure(tmp_path, "commit 0", tmp_path / "spectrum.png")
+
+    sample = tmp_path / "spec" / "ssb" / "tt_sample_1"
+    sample.mkdir()
+    (sample / "ssb_out.txt").write_text("time vout\n0 0.1\n1e-12 0.2\n")
     with pytest.raises(ValueError):
         spectrum_figure(tmp_path, "commit 0", tmp_path / "spectrum.png")
     assert not (tmp_path / "spectrum.png").exists()

@@ -126,7 +126,7 @@ a tone at fLO - fbb.
 | circuit/ | one block a file, hand-written SPICE: bias, divider, LO buffer, core, mixer, trim DAC, output stage, top level |
 | layout/ | the gdstk script that draws the LO core (roamix_core.py) with its drawing helpers, the merge of the extracted MOS fingers (reduce.py) and the layout picture script (png.py) |
 | benches/ | the benches that sign-off runs (plain decks with their post scripts, and Python command benches, the model bench among them), their shared code (common.py, steps.py), the whole-macro stimulus with the divider start state, and the block benches in benches/blocks/ |
-| studies/ | the studies and document generators run outside CI: the records, figure and datasheet-table scripts, the attribution script, the crossed-corner configuration, the settling floor study (floor.toml, floor.py, floor_table.py), the npn13G2 current-density table, the stationarity run and the CPU table of a sign-off run (cost_table.py) |
+| studies/ | the studies and document generators run outside CI: the records, figure and datasheet-table scripts, the attribution script, the crossed-corner configuration, the settling floor study (floor.toml, floor.py, floor_table.py), the burst study after PD release (burst.toml, burst.py), the npn13G2 current-density table, the stationarity run and the CPU table of a sign-off run (cost_table.py) |
 | roamix/ | measurement code the benches call (spice.py, measure.py, netlist.py, model.py) and the production-trim procedure (trim.py) |
 | model/ | the Verilog-A model of the macro (roamix.va) |
 | signoff/ | the two sign-off configurations (roamix.toml for the macro, core.toml for the drawn core), the locked limits and the pending list |
@@ -165,8 +165,9 @@ list, signoff/pending, which CI prints.
 | `make crossed` | runs each block's shortest bench at the four crossed corners of studies/crossed.toml |
 | `make ft_table` | regenerates doc/ft_table.rst from ngspice runs |
 | `make stationarity` | runs the typical whole-macro bench over two consecutive windows |
-| `make floor` | runs the trim conditions to 20.2 ns at every corner, reads them from every window start and writes the settling floors to doc/floors.csv |
+| `make floor` | runs the trim conditions (untrimmed, trimmed and the four ends with the carrier null) to 20.2 ns at every corner, reads them from every window start and writes the settling floors to doc/floors.csv |
 | `make floor_step` | runs the typical floor runs again at a 2 ps step and compares them with the 3 ps runs |
+| `make burst` | trims and nulls two typical mismatch samples, releases PD and records the image and carrier over the next 60 ns in doc/records/burst.txt |
 
 `.ci/run` installs requirements.txt and the Debian packages it lacks, calls
 `make test`, prints its wall and CPU time and then signoff/pending.
