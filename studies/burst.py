@@ -16,22 +16,28 @@ import numpy as np  # noqa: E402
 from common import (TOP, Context, commit_label, dummy_nodesets, stimulus,  # noqa: E402
                     thermal_nodesets)
 
-from roamix.measure import output_tones  # noqa: E402
+from roamix.measure import FLOOR_MARGIN_DB, output_tones, settling_error_dbc  # noqa: E402
 from roamix.netlist import npn_devices  # noqa: E402
 from roamix.spice import read_measures, read_wrdata  # noqa: E402
 from roamix.trim import null_offsets  # noqa: E402
 import trim  # noqa: E402
 
 # PD release as in the wake-up bench: 50 ohm, 100 ps edge, timed from its middle
-T_RELEASE   = 2.05e-9
-PD_EDGE     = 0.1e-9
-PD_SOURCE   = 50
-T_BURST     = 60e-9
-BB_PERIOD   = 1 / trim.F_BB
-START_STEP  = 0.25e-9
-SETTLED     = 8e-9      # span of the last window starts that gives the settled image
-SETTLED_DB  = 0.5       # their largest spread for a settled reading
-TOLERANCE   = 1.0       # dB
+T_RELEASE     = 2.05e-9
+PD_EDGE       = 0.1e-9
+PD_SOURCE     = 50
+T_BURST       = 60e-9
+BB_PERIOD     = 1 / trim.F_BB
+START_STEP    = 0.25e-9
+LIMIT_DBC     = 40        # suppression after trim
+TOLERANCE     = 1.0       # dB
+
+# The image counts as settled when the ratios S / W of the window starts in
+# the last 8 ns lie within 64.6 dBc of each other, which holds a reading at
+# the limit to 0.5 dB. A decibel spread would not do, because an image near
+# 65 dBc wanders by more than 0.5 dB at that error.
+SETTLED       = 8e-9
+SETTLED_ERROR = -LIMIT_DBC - FLOOR_MARGIN_DB
 
 BODY = """
 .param fclk = 10.5e9
@@ -75,21 +81,22 @@ def under_wanted_db(wanted, tone):
     return 20 * math.log10(abs(wanted) / abs(tone))
 
 
-def settled_value(starts, values_db, span=SETTLED, spread_db=SETTLED_DB):
-    """Mean of the readings whose window starts lie in the last span, checked for settling."""
+def settled_ratio(starts, ratios, span=SETTLED, error_dbc=SETTLED_ERROR):
+    """Mean image ratio S / W of the windows that start in the last span, checked for settling.
+
+    The ratios there must lie within error_dbc of each other against the
+    wanted tone, which holds a reading at the 40 dBc limit to 0.5 dB.
+    """
     starts = np.asarray(starts, dtype=float)
-    values_db = np.asarray(values_db, dtype=float)
-    if starts.shape != values_db.shape or starts.size == 0:
-        raise ValueError("window starts and readings differ in length or are empty")
-    if not np.all(np.isfinite(values_db)):
-        raise ValueError("a reading is not finite")
-    last = values_db[starts >= starts[-1] - span]
-    if last.size < 2:
-        raise ValueError(f"fewer than two readings in the last {span * 1e9:g} ns")
-    if last.max() - last.min() > spread_db:
-        raise ValueError(f"the last {span * 1e9:g} ns of readings spread "
-                         f"{last.max() - last.min():.2f} dB, more than {spread_db:g} dB")
-    return float(last.mean())
+    ratios = np.asarray(ratios, dtype=complex)
+    if starts.shape != ratios.shape or starts.size == 0:
+        raise ValueError("window starts and ratios differ in length or are empty")
+    from_start = starts[-1] - span
+    spread = settling_error_dbc(starts, ratios, from_start)
+    if spread > error_dbc:
+        raise ValueError(f"the ratios of the last {span * 1e9:g} ns spread {spread:.1f} dBc "
+                         f"against the wanted tone, more than {error_dbc:g} dBc")
+    return complex(ratios[starts >= from_start].mean())
 
 
 def time_within(starts, values_db, final_db, tolerance_db=TOLERANCE):
@@ -106,6 +113,22 @@ def time_within(starts, values_db, final_db, tolerance_db=TOLERANCE):
     if outside[-1] == starts.size - 1:
         raise ValueError(f"the last reading lies more than {tolerance_db:g} dB from {final_db:.2f}")
     return float(starts[outside[-1] + 1])
+
+
+def first_above(starts, values_db, level_db):
+    """Earliest window start from which every reading is level_db or more."""
+    starts = np.asarray(starts, dtype=float)
+    values_db = np.asarray(values_db, dtype=float)
+    if starts.shape != values_db.shape or starts.size == 0:
+        raise ValueError("window starts and readings differ in length or are empty")
+    if not np.all(np.isfinite(values_db)):
+        raise ValueError("a reading is not finite")
+    under = np.nonzero(values_db < level_db)[0]
+    if under.size == 0:
+        return float(starts[0])
+    if under[-1] == starts.size - 1:
+        raise ValueError(f"the last reading lies under {level_db:g} dB")
+    return float(starts[under[-1] + 1])
 
 
 # -----------------------------------------------------------------------------
@@ -154,9 +177,11 @@ def main():
     carrier_db = [under_wanted_db(wanted, carrier) for wanted, _, carrier in sliding]
     # The nulled carrier lies near the settling floor of a one-period fit, so
     # its last readings are given as a range and not checked for settling.
-    image_final = settled_value(starts, image_db)
+    image_final = -20 * math.log10(abs(settled_ratio(starts, [image / wanted for wanted, image, _
+                                                              in sliding])))
     carrier_last = np.asarray(carrier_db)[starts >= starts[-1] - SETTLED]
     image_ns = (time_within(starts, image_db, image_final) - T_RELEASE) * 1e9
+    limit_ns = (first_above(starts, image_db, LIMIT_DBC) - T_RELEASE) * 1e9
 
     lines = [f"codes {ph} {gn}, offsets dci {dci * 1e3:.3f} mV and dcq {dcq * 1e3:.3f} mV from "
              f"the confirming run (image {trimmed.dbc((1, 1)):.2f} dBc, carrier "
@@ -166,7 +191,8 @@ def main():
              f"{image_final:.2f} dBc, carrier {carrier_last.min():.2f} to "
              f"{carrier_last.max():.2f} dBc",
              f"image within {TOLERANCE:g} dB of settled from a window start {image_ns:.2f} ns "
-             f"after release",
+             f"after release, and {LIMIT_DBC:g} dB or more under the wanted tone from "
+             f"{limit_ns:.2f} ns",
              "period  from_ns  wanted_mv  image_dbc  carrier_dbc"]
     for number, (wanted, image, carrier) in enumerate(window_tones(time, vout, periods)):
         lines.append(f"{number + 1:6d}  {(periods[number] - T_RELEASE) * 1e9:7.2f}  "
@@ -179,6 +205,7 @@ def main():
         handle.write("\n".join(lines) + "\n")
     print("\n".join(lines[:4 + len(periods)]))
     print(f"image_settle_ns = {image_ns:.2f}")
+    print(f"image_limit_ns = {limit_ns:.2f}")
     return 0
 
 

@@ -19,26 +19,37 @@ def settling(tau, final, first):
     return final + (first - final) * np.exp(-STARTS / tau)
 
 
-# settled value
-def test_settled_value_is_the_mean_of_the_last_span():
-    values = settling(3e-9, 50.0, 30.0)
-    assert burst.settled_value(STARTS, values) == pytest.approx(50.0, abs=0.001)
+# settled ratio
+def ratios(tau, final, first):
+    return final + (first - final) * np.exp(-STARTS / tau)
 
 
-def test_settled_value_refuses_a_reading_still_moving():
+def test_settled_ratio_is_the_mean_of_the_last_span():
+    found = burst.settled_ratio(STARTS, ratios(3e-9, 1e-3 + 1e-3j, 0.1))
+    assert found == pytest.approx(1e-3 + 1e-3j, abs=1e-7)
+
+
+def test_settled_ratio_takes_a_high_suppression_that_wanders_in_decibels():
+    # 65 dBc with a 1e-4 wander reads 1.4 dB apart but lies within -80 dBc
+    wander = 5.6e-4 + 1e-4 * np.sin(STARTS / 1e-9)
+    found = burst.settled_ratio(STARTS, wander)
+    assert -20 * np.log10(abs(found)) == pytest.approx(65.0, abs=0.2)
+
+
+def test_settled_ratio_refuses_a_ratio_still_moving():
     with pytest.raises(ValueError, match="spread"):
-        burst.settled_value(STARTS, settling(20e-9, 50.0, 30.0))
+        burst.settled_ratio(STARTS, ratios(20e-9, 1e-3, 0.1))
 
 
-def test_settled_value_refuses_missing_or_garbled_input():
+def test_settled_ratio_refuses_missing_or_garbled_input():
     with pytest.raises(ValueError):
-        burst.settled_value(STARTS, STARTS[:-1])
+        burst.settled_ratio(STARTS, STARTS[:-1])
     with pytest.raises(ValueError):
-        burst.settled_value([], [])
-    values = settling(3e-9, 50.0, 30.0)
+        burst.settled_ratio([], [])
+    values = ratios(3e-9, 1e-3, 0.1)
     values[-3] = np.nan
     with pytest.raises(ValueError, match="finite"):
-        burst.settled_value(STARTS, values)
+        burst.settled_ratio(STARTS, values)
 
 
 # time within tolerance
@@ -81,3 +92,22 @@ def test_under_wanted_db_sign_and_zero():
     assert burst.under_wanted_db(0.001, 0.1) == pytest.approx(-40.0)
     with pytest.raises(ValueError):
         burst.under_wanted_db(0.0, 0.1)
+
+
+# first reading above a level
+def test_first_above_takes_the_last_dip_in_either_order():
+    values = np.full(STARTS.shape, 50.0)
+    values[[3, 30]] = [35.0, 39.0]
+    assert burst.first_above(STARTS, values, 40.0) == pytest.approx(STARTS[31])
+    values[[3, 30]] = [39.0, 35.0]
+    assert burst.first_above(STARTS, values, 40.0) == pytest.approx(STARTS[31])
+    assert burst.first_above(STARTS, np.full(STARTS.shape, 45.0), 40.0) == STARTS[0]
+
+
+def test_first_above_refuses_a_last_reading_under_and_garbled_input():
+    values = np.full(STARTS.shape, 50.0)
+    values[-1] = 39.0
+    with pytest.raises(ValueError, match="last reading"):
+        burst.first_above(STARTS, values, 40.0)
+    with pytest.raises(ValueError):
+        burst.first_above(STARTS, values[:-1], 40.0)
