@@ -13,7 +13,7 @@ export PYTHON_EXE
 # one BLAS thread for the unit tests too, as every bench and study sets its own
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all python kit blocks ssb model records record_model record_power record_map record_yield quadseeds attribution ft_table stationarity floor floor_step burst layout layout_png extract crossed figures spurs test unit signoff clean
+.PHONY: all python kit blocks ssb model records record_model record_power record_map record_yield quadseeds attribution ft_table stationarity floor floor_step burst cm_range mid_gain layout layout_png extract crossed figures spurs test unit signoff clean
 
 all: kit blocks ssb
 
@@ -139,6 +139,14 @@ floor: kit extract
 	signoff sim studies/floor.toml floor --corner slow_cold --samples 3 -j 3 --out $(FLOOR)/slow_cold
 	signoff sim studies/floor.toml floor --corner fast_hot --samples 3 -j 3 --out $(FLOOR)/fast_hot
 	$(PYTHON) studies/floor_table.py $(FLOOR) --write doc/floors.csv "make floor on $$(git rev-parse --short HEAD)"
+
+# baseband common-mode range at its ends, outside CI
+cm_range: kit extract
+	signoff sim studies/cm_range.toml cm_range --corner slow_cold,fast_hot --at bbcm=1.25,1.3,1.33,1.35 -j 3 --out build/cm_range
+
+# untrimmed gain at mid codes without mismatch, outside CI
+mid_gain: kit extract
+	signoff sim studies/mid_gain.toml mid_gain --corner tt,slow_cold,fast_hot -j 3 --out build/mid_gain
 
 # image and carrier after PD release on two typical samples, outside CI (writes doc/records/burst.txt)
 BURST := build/burst

@@ -182,7 +182,7 @@ Supply voltage VCC                                  2.375   2.5     2.625   V
 Temperature                                         -20     27      85      C
 LO input frequency                                  9.5             10.5    GHz
 LO input power, available from 100 ohm                      0               dBm
-Baseband common mode                                1.25    1.30    1.35    V
+Baseband common mode                                1.25    1.30    1.33    V
 Baseband amplitude, peak differential per channel           0.15    0.25    V
 Output load, differential, floating                         100             ohm
 ==================================================  ======  ======  ======  ======
@@ -190,7 +190,12 @@ Output load, differential, floating                         100             ohm
 Sign-off covers the supply and temperature through the corners of section 4,
 and the LO frequency at 9.5 and 10.5 GHz. It drives the LO at 0 dBm from 50
 ohm a side and the baseband at 1.30 V common mode from 50 ohm a pin, with a
-120 MHz tone only. The baseband common mode must be back at 1.30 V before PD
+120 MHz tone only. The baseband amplitude includes the carrier-nulling
+offsets of section 5.4, so a pin never rises more than 0.125 V above the
+common mode. The common-mode range is the one that keeps every baseband pair
+under 0.3 V base to collector at slow process and -20 C at full scale with
+20 mV of offset, and it was run at its ends once, outside sign-off (design
+notes, section 3). The baseband common mode must be back at 1.30 V before PD
 is released (section 6).
 
 4. Electrical characteristics

@@ -475,6 +475,67 @@ its fix. All were seen on the schematic with the runs named.
    now leaves doc/records and doc/figures out of its check, and the records
    were made again.
 
+1.56 The carrier sat near -20 dBc over mismatch
+   Seen in the tone fits of the fifteen trim runs of the CI run on commit
+   a5837d8: the carrier lay 14.4 to 45.3 dB under the wanted tone. Each
+   side of a baseband pair was one Nx=2 instance and each side of a trim
+   pair one unit, and the kit draws one emitter-area factor per instance,
+   so their offsets reached the quad emitters undivided. Three changes
+   followed, each checked with the ssb bench on the five typical samples
+   at mid codes (mismatch draws change with the device list, so each
+   change meets new samples).
+
+   1. Baseband and trim pairs as four unit instances a side: the carrier
+      lay 26.8 to 52.6 dB under the wanted tone at tt and 27.7 to 51.3 dB
+      at slow_cold (the samples of one seed read within 1.3 dB at both
+      corners). On tt sample 5 (26.8 dB) the MOS and resistor mismatch
+      alone, with every HBT area reset to 1, gave 33.6 dB, and with the
+      baseband tails' mismatch removed as well 60.1 dB. The two tails of
+      each pair (one instance each) put their current mismatch into the
+      quad emitters, 0.8 of it through the 150 ohm.
+   2. The degeneration split into two 75.5 ohm halves about one tail of 68
+      units, so the tail mismatch is common mode: 24.2 to 34.5 dB, with
+      tt sample 4 worst. On it the baseband pairs alone gave 26.4 dB, the
+      trim pairs 29.3 dB, the quads 43 dB and the MOS and resistors 52.5 dB.
+      The baseband pairs' area draws implied 4.6 mV of input offset, which
+      reads 30.3 dB, so the pairs' carrier is about 1.6 times what their
+      area offset alone gives.
+   3. Baseband pairs as eight unit instances a side at 0.19 mA each: 32.6
+      to 36.8 dB on the five typical samples (commit 4d9a579), and the
+      untrimmed suppression rose to 46.9 to 55.4 dBc.
+
+   The trim pairs stay at four units a side. The raw carrier then lies at
+   least 32.6 dB under the wanted tone, 7.6 dB better than the aim of 25 dB,
+   and eight units would put 32 more HBTs in every whole-macro run. One typical ssb run took
+   56.2 s of user time before the change and 102.9 s after it with the
+   machine loaded by other runs (section 8 gives the figure on an idle
+   machine). The procedure nulls the rest of the carrier with baseband DC
+   offsets (section 9).
+
+1.57 Open-emitter dummies stopped the 85 C operating point
+   Seen in a trim run at slow_cold, sample 2, at 2.625 V and 85 C, with the
+   trim pairs at four units a side: gmin stepping, source stepping and the
+   transient operating point all failed, with the self-heating model's NaN
+   message first. The same deck converged at once by dynamic gmin stepping
+   with the two dummy injection loads left out, and did not with a nodeset
+   near the diode level on their open emitters. The dummies copied the trim
+   pairs with their emitters open, so sixteen HBTs a dummy sat at zero
+   current, where the self-heating model stalls. The trim pairs' bases sit
+   behind 1.95 kohm, so the pairs' capacitance is estimated to move a
+   baseband pin's response by 0.03 deg at 120 MHz. The dummies are now the
+   attenuator alone (roamix_atten), which also takes 32 HBTs out of every
+   whole-macro run. reltol 1e-3 was ruled out first, since the deck failed
+   the same way at 1e-4.
+
+1.58 The replica's baseband phase carried the held quad's polarity
+   Seen while writing the carrier null: the replica holds mixer I's quad in
+   one state, so its 120 MHz transfer reads about -0.875, a phase of 180 deg
+   that the imbalance does not see (it takes 2 theta_b) but the null does,
+   and offsets solved with it would have doubled the carrier instead of
+   nulling it. The replica now also measures the I transfer at 1 MHz, and
+   theta_b is the 120 MHz phase against it. A unit test with theta_b off by
+   pi shows the carrier doubled.
+
 2. Stationarity of the analysis window
 --------------------------------------
 
@@ -523,6 +584,46 @@ high level was raised to bring the baseband pairs under 0.3 V, and the quads
 then sit 0.14 to 0.20 V forward at their peaks. Compression read 0.60 dB at
 slow_cold with these levels. This trade is open for review. The latch data pairs are
 forward-biased by at most 0.32 V at fast_hot (note 1.33).
+
+The levels were read again on commit f346a85 (``make cm_range``, studies
+cm_range.py, whole macro, core extracted, other blocks schematic, no
+mismatch) at the ends of the baseband common-mode range, with 20 mV of
+carrier-nulling offset on both channels inside the 0.25 V full scale (0.115
+V a pin, so a pin peaks 0.125 V above the common mode), codes 16, over one
+baseband period from 4 ns. The table gives the largest base-collector
+forward voltage of each group and the compression search at the same
+common mode and offsets.
+
+==================================  ========  ========  ========  ========  ========
+Figure                              1.25 V    1.30 V    1.33 V    1.35 V    rule
+==================================  ========  ========  ========  ========  ========
+Baseband pair Vbc, ss, -20 C (V)    0.218     0.269     0.300     0.320     < 0.3
+Baseband pair Vbc, ss, 85 C (V)     0.206     0.256     0.287     0.307     < 0.3
+Baseband pair Vce, ff, -20 C (V)    1.238     1.189     1.159     1.139     < 1.3
+Baseband tail node, ff, -20 C (V)   0.305     0.353     0.382     0.401     > 0.25
+Trim pair Vbc, ss, -20 C (V)        0.103     0.154     0.184     0.204     < 0.3
+Quad Vbc, worst (V)                 0.195     0.200     0.202     0.203     < 0.3
+Output pair Vbc, ff, -20 C (V)      0.390     0.388     0.386     0.385     < 0.3
+Compression, slow_cold (dB)         0.625     0.609     0.600     0.594     < 1
+Compression, fast_hot (dB)          0.179     0.177     0.176     0.175     < 1
+==================================  ========  ========  ========  ========  ========
+
+The baseband pairs at slow process and -20 C set the top of the range. Their
+Vbc rises 1.02 V for each volt of common mode and reaches 0.2998 V at
+1.33 V, so the stated range is 1.25 to 1.33 V with 1.30 V typical. At 1.25 V
+the baseband pair Vce and the tail node keep their rules with 60 and 55 mV
+to spare, and the four points extrapolate to both limits near 1.19 V, which
+was not run. The latch data pairs reach 0.246 V and the hold pairs 0.270 V
+at fast process and 85 C, and the highest conducting Vce is 1.291 V, a
+clock follower at fast process and -20 C, whatever the common mode.
+
+The output pair breaks the 0.3 V rule at fast process and full scale, with
+0.372 to 0.390 V at every common mode (0.25 to 0.28 V at slow process). A
+common-mode drop of 11 ohm over the shared load, tried on a copy with an
+ideal resistor, brought it to 0.307 V at -20 C but raised the quads to
+0.302 V at 85 C, because the quad and output-pair peaks together span the
+LO high level less the output collector level. The rule stays open in
+signoff/pending for the signal path's redesign.
 
 4. Quadrature of the LO core
 ----------------------------

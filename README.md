@@ -106,7 +106,7 @@ The macro has the pins below. Logic inputs are static 2.5 V CMOS levels.
 |---|---|---|
 | VCC, VSS | supply | 2.5 V +-5 %, ground |
 | LOP, LON | input | 9.5 to 10.5 GHz, 0 dBm available from 100 ohm differential, AC-coupled, 100 ohm termination on chip |
-| BBIP, BBIN, BBQP, BBQN | input | baseband, DC-coupled, common mode 1.30 V +-0.05 V, 0.15 V peak differential per channel nominal, 0.25 V full scale; 200 kohm to VSS on chip |
+| BBIP, BBIN, BBQP, BBQN | input | baseband, DC-coupled, common mode 1.25 to 1.33 V (1.30 V typical), 0.15 V peak differential per channel nominal, 0.25 V full scale including the carrier-nulling offsets; 200 kohm to VSS on chip |
 | PD | input | high powers the macro down |
 | PH[4:0] | input | phase trim, offset binary, 16 is mid scale |
 | GN[4:0] | input | gain trim, offset binary, 16 is mid scale |
