@@ -27,11 +27,13 @@ TRIM_TEMP = 27
 ENDS      = [(vdd, temp) for vdd in (2.375, 2.625) for temp in (-20, 85)]
 
 # read starts from make floor, each holding the settling error 24.6 dB
-# under its row's limit (40 dBc trimmed, 35 dBc at the ends)
+# under its row's limit
+# The trimmed start also resolves the 45 dBc stretch row, and at the ends
+# the nulled carrier (35 dBc) needs a later start than the image.
 # The untrimmed reading only feeds the procedure, whose result the trimmed
 # run judges, so it keeps the earliest start.
 READ_UNTRIMMED = 2e-9
-READ_TRIMMED   = 6e-9
+READ_TRIMMED   = 5.5e-9
 READ_ENDS      = 4.5e-9
 
 # baseband: the offsets count inside the 0.25 V peak differential full scale

@@ -12,7 +12,8 @@ Rows 11 to 17 came from reading the first cut after it landed, rows 18 to
 the first cut, and rows 25 and 26 from the model and datasheet work. Rows
 27 to 35 came from a review of the first complete design, run again on
 another machine, and of the plan as changed after it. Row 25 was closed in
-that work.
+that work. Rows 36 to 48 came from a review of the sign-off work, run again
+in a fresh clone, and of the plan for the rest of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +364,114 @@ that work.
        from mid scale, so a reversed gain step reads over 1 dB off at every
        corner.
      - model_gain at every corner (bench model)
+   * - 36
+     - The carrier was neither stated nor nulled. The fifteen trim runs of
+       CI put it 14.4 to 45.3 dB under the wanted tone, with 2 fLO at 19.4
+       to 40.0 dB and 4 fLO at 22.0 to 57.7 dB, while the datasheet's
+       spectrum came from a run without mismatch (49.4 dB).
+     - serious
+     - Baseband pairs at eight unit instances a side and trim pairs at four,
+       degeneration split about one tail, and the carrier nulled by baseband
+       DC offsets solved in the confirming run (design notes 1.56, datasheet
+       section 5.4).
+     - carrier_nulled_ends at every corner and sample (bench trim); the
+       tone table of every trim run and doc/spurs.rst (make spurs)
+   * - 37
+     - 12 of 15 trim runs read -0.15 to -0.35 dB of Q gain at mid codes.
+     - moderate
+     - Read without mismatch: -0.004 to -0.026 dB at the three corners, so
+       there is no systematic part to centre. Sample n draws with seed n at
+       every corner, so the fifteen runs were five draws, and the spread
+       came from the single-instance baseband pairs.
+     - make mid_gain; untrimmed_gain_db of the trim bench over the samples
+   * - 38
+     - The stated baseband common mode of 1.25 to 1.35 V was never run, and
+       the level table gave 0.345 V of baseband pair Vbc at 1.35 V, slow,
+       -20 C, full scale.
+     - moderate
+     - Run at 1.25, 1.30, 1.33 and 1.35 V with 20 mV of offset inside the
+       full scale at slow_cold and fast_hot. The range is now 1.25 to
+       1.33 V (0.2998 V at 1.33 V).
+     - make cm_range (design notes, section 3)
+   * - 39
+     - The baseband pairs' and the quads' Vbc rules competed for the same
+       0.2 V at the top of the common-mode range with a nulling offset.
+     - serious
+     - One 0.3 V rule for every switching HBT at both temperature ends, the
+       offsets inside the 0.25 V full scale, and the range stated as what
+       keeps it. The quads stay at 0.20 V or less over the range. The
+       output pair reads 0.39 V at fast process and full scale at every
+       common mode, which stays open.
+     - make cm_range; output_pair_vbc in signoff/pending
+   * - 40
+     - Offsets solved at mid codes do not null the carrier at the chosen
+       codes, because the trim pairs' DC moves with every code and the
+       untrimmed wanted tone lies phi/2 off the I axis.
+     - serious
+     - The procedure solves the offsets from the confirming run, with the
+       image in the solve, and the four end runs apply them.
+     - tests/test_trim.py (test_null_offsets_from_known_offsets,
+       test_offsets_solved_at_mid_codes_miss_the_chosen_codes,
+       test_null_offsets_check_catches); carrier_nulled_ends
+   * - 41
+     - The CPU budget of 120 typical ssb runs cannot hold fifteen trim
+       commands of six whole-macro runs at the floor's read starts.
+     - moderate
+     - The budget stays in signoff/pending as a listed miss with its best
+       figure. The trim bench runs at reltol 1e-3, which the floor rerun
+       covers.
+     - the per-bench cost table of the CI run (design notes, section 8)
+   * - 42
+     - The latch data pairs had two Vbc rules, +0.35 V and +0.3 V.
+     - low
+     - +0.35 V at 85 C for the data pairs alone, whose peak is the clock
+       edge ripple of a held state, and +0.3 V for every other switching
+       HBT. The data pairs read 0.246 V and the hold pairs 0.270 V.
+     - make cm_range (design notes, section 3)
+   * - 43
+     - The plan solved the nulling offsets in the untrimmed run in one
+       section and in the confirming run in another.
+     - moderate
+     - As row 40.
+     - as row 40
+   * - 44
+     - The read starts rested on floor runs of an uncommitted tree with two
+       of the four ends.
+     - moderate
+     - make floor rerun on commit f346a85 with all four ends and the carrier
+       null, at tt samples 1 to 5 and slow_cold and fast_hot samples 1 to
+       3. The carrier row takes its own floor from the same end runs.
+     - doc/floors.csv, which names the commit of its runs
+   * - 45
+     - Every change had to hold a CPU ratio that cannot be met, while what
+       stops a landing is CI's own time on its machine.
+     - serious
+     - The final fresh-clone .ci/run finishes within 80 minutes, with the
+       machine's cores and typical ssb run beside the figure, and a change
+       that makes every whole-macro run dearer states one timed typical
+       ssb run before and after.
+     - the README's run-time section
+   * - 46
+     - Both configurations ran the same 30 quadrature runs and gave 30 equal
+       values.
+     - moderate
+     - Quadrature is judged in the core configuration alone, and make
+       quadseeds and the figures read it there.
+     - quadrature_error of signoff/core.toml and fault q_route_long
+   * - 47
+     - The settling after the operating point was placed in the HBTs'
+       self-heating in general, while it was the baseband pairs'
+       temperature, which follows the baseband.
+     - moderate
+     - Baseband pairs at eight units a side and a quarter of the ft-table
+       density. The error from 6 ns fell from -65.4 to -72.1 dBc (trimmed
+       runs), so the trimmed read start moved to 5.5 ns, where the stretch
+       row is resolved too.
+     - make floor (design notes, section 7) and make burst
+       (doc/records/burst.txt)
+   * - 48
+     - PD was driven by an ideal source with no source resistance.
+     - low
+     - The wake-up bench and the burst study drive PD through 50 ohm with
+       a 100 ps edge. No bench switches the trim code pins.
+     - wakeup and hbt_vce at every corner (bench wakeup)
