@@ -765,67 +765,68 @@ whole-macro run starts from an operating point that cannot hold the
 periodic state (section 1.49). ``make floor`` runs the trim bench's
 conditions long: for each mismatch sample the untrimmed run at 27 C and
 2.5 V, the procedure with the replica's code steps, the trimmed run at 27 C
-and 2.5 V, and the ends at 2.375 V and 85 C and at 2.625 V and -20 C, each
-to 20.2 ns at a 3 ps maximum step. Every run is read with one-period
-windows every 0.25 ns from 2 ns to 11.75 ns. The settling error of a read
-start is the largest distance between two of the ratios S / W read from
-that start on, over at least 4 ns of later starts, in dB against the
-wanted tone. An error 24.6 dB under a reading moves it by at most 0.5 dB,
-so the error plus 24.6 dB is the floor of a reading from that start, the
-highest suppression it holds to 0.5 dB.
+and 2.5 V, the carrier null solved from it, and the four supply and
+temperature ends with codes and null, each to 20.2 ns at a 3 ps maximum
+step and reltol 1e-3, as the trim bench runs. Every run is read with
+one-period windows every 0.25 ns from 2 ns to 11.75 ns. The settling error
+of a read start is the largest distance between two of the ratios S / W (or
+carrier over wanted tone) read from that start on, over at least 4 ns of
+later starts, in dB against the wanted tone. An error 24.6 dB under a
+reading moves it by at most 0.5 dB, so the error plus 24.6 dB is the floor
+of a reading from that start, the highest figure it holds to 0.5 dB.
 
-The runs were made on the working tree of this change before it was
-committed (circuits as in commit 33cb1ee, extracted core, other blocks
-schematic) at tt on samples 1 to 5 and at slow_cold and fast_hot on
-samples 1 to 3, and read again with the present fit. The table gives the
-worst settling error in dBc over the runs of each kind.
+The runs were made on commit f346a85 (core extracted, other blocks
+schematic) at tt on samples 1 to 5 and at slow_cold and fast_hot on samples
+1 to 3, with the three commands of ``make floor`` run side by side. The
+table gives the worst settling error in dBc over the runs of each kind. The
+first floor study, on the circuits before the baseband pairs were averaged,
+read -65.4 dBc (trimmed, tt) and -62.3 dBc (ends) from 6 ns.
 
-==========  ===========  ===========  ===========  ===========  ===========
-Read start  untrimmed    untrimmed    trimmed      trimmed      ends, all
-(ns)        tt           all          tt           all          corners
-==========  ===========  ===========  ===========  ===========  ===========
-2           -58.1        -58.1        -58.2        -58.2        -54.8
-3           -59.8        -59.8        -59.7        -59.7        -57.8
-4           -61.6        -61.3        -61.6        -61.3        -59.3
-4.5         -62.4        -61.9        -62.3        -61.9        -60.0
-5           -63.1        -62.9        -63.0        -62.9        -60.8
-6           -65.8        -64.9        -65.4        -64.9        -62.3
-7           -68.4        -66.9        -67.9        -66.8        -63.7
-==========  ===========  ===========  ===========  ===========  ===========
+==========  ===========  ===========  ===========  ===========  ===========  ===========
+Read start  untrimmed    untrimmed    trimmed      trimmed      image, ends  carrier,
+(ns)        tt           all          tt           all          all          ends, all
+==========  ===========  ===========  ===========  ===========  ===========  ===========
+2           -59.9        -57.1        -59.9        -57.1        -54.7        -52.5
+3           -63.9        -61.8        -63.9        -61.7        -59.3        -55.5
+4           -66.8        -64.6        -66.8        -64.6        -61.7        -57.8
+4.5         -68.7        -66.4        -68.7        -66.4        -63.7        -60.0
+5           -70.0        -68.4        -70.0        -68.4        -65.8        -62.0
+5.5         -70.9        -70.4        -70.9        -70.4        -67.7        -64.0
+6           -73.3        -72.1        -73.3        -72.1        -69.7        -66.1
+7           -76.0        -76.0        -75.9        -75.9        -74.6        -71.8
+==========  ===========  ===========  ===========  ===========  ===========  ===========
 
 Each row reads from the earliest start that keeps its error 24.6 dB under
 its limit, rounded up to a half nanosecond, and the floors of those starts
-are written to doc/floors.csv by benches/floor_table.py.
+are written to doc/floors.csv by studies/floor_table.py.
 
 =============================  ==========  ==========  =========  ========
 Row                            Limit       Read start  Error      Floor
                                (dBc)       (ns)        (dBc)      (dBc)
 =============================  ==========  ==========  =========  ========
-function_typical, _corners     30          2           -58.1      33.5
-suppression_trimmed            40          6           -65.4      40.8
-suppression_trimmed_stretch    45          6           -65.4      40.8
-suppression_ends               35          4.5         -60.0      35.4
+function_typical               30          2           -59.9      35.3
+function_corners               30          2           -57.1      32.5
+suppression_trimmed            40          5.5         -70.9      46.3
+suppression_trimmed_stretch    45          5.5         -70.9      46.3
+suppression_ends               35          4.5         -63.7      39.1
+carrier_nulled_ends            35          4.5         -60.0      35.4
 =============================  ==========  ==========  =========  ========
 
-The function rows use the untrimmed runs at 27 C as their floor, while the
-ssb bench runs at each corner's own supply and temperature without
-mismatch, at 2 ps. The stretch row would need a start of 7.75 ns at tt
-(error -69.7 dBc) and is read from 6 ns with the 40 dBc row, so a stretch
-reading only shows that the suppression lies above 40.8 dBc. The ends
-floor comes from two of the four ends, the worst (2.375 V, 85 C) and the
-opposite one, whose error was the larger from 3 ns on. The untrimmed
-reading of the trim bench feeds only the procedure and is taken from 2 ns.
-At tt the trimmed readings from 6 ns ranged from 51.33 to 62.05 dBc over
-the five samples, and the later windows of the same runs from 51.04 to
-68.65 dBc.
+The 40 dBc row alone would read from 4.5 ns, and the stretch row needs
+5.5 ns, so the trimmed run reads from 5.5 ns and both rows are resolved.
+The ends' image would read from 3.5 ns, while the nulled carrier needs
+4.5 ns, so the end runs keep 4.5 ns. The function rows use the untrimmed
+runs at 27 C as their floor, while the ssb bench runs at each corner's own
+supply and temperature without mismatch, at 2 ps. At tt the trimmed
+readings from 5.5 ns ranged from 49.81 to 63.88 dBc over the five samples,
+and over all ends the image read 44.17 to 68.78 dBc and the nulled carrier
+42.32 to 64.03 dBc from 4.5 ns. The untrimmed reading of the trim bench
+feeds only the procedure and is taken from 2 ns.
 
-The same typical runs at a 2 ps step (``make floor_step``) differed from
-the 3 ps runs by -71.0 dBc or less against the wanted tone at every read
-start used (2, 4.5 and 6 ns) and by 0.0073 dB or less in the wanted tone,
-while a 3 ps run of 20.2 ns had 31 % fewer time points. A 4 ps step gave
-only 11 % fewer points than 3 ps, because the local error then sets most
-steps, so the trim and compression benches run at 3 ps and the ssb bench,
-the unit of the CPU budget, stays at 2 ps.
+A 2 ps step was compared with 3 ps on the first floor study (-71.0 dBc or
+less at every read start used) and was not run again on these circuits.
+The trim and compression benches run at 3 ps and the ssb bench, the unit of
+the CPU budget, stays at 2 ps.
 
 8. CPU of the sign-off
 ----------------------
@@ -904,3 +905,53 @@ wake-up and the 66 divide runs of the two configurations are 32. So the
 budget cannot be met with the floor held without fewer whole-macro runs
 than the specification's rows ask for (15 trim commands of six runs each),
 and the best figure, 143 to 152, stands.
+
+9. Carrier null, spurs and the burst
+------------------------------------
+
+The procedure nulls the carrier with differential DC offsets on the two
+baseband inputs (roamix/trim.py, null_offsets). It solves them from the
+confirming run, where the codes are in, from the carrier, the wanted tone
+and the image of that run's fit and the replica's baseband phase, and the
+four end runs apply them. The solve is exact for any imbalance once the
+image is included. Unit tests on a synthetic modulator with planted offsets,
+an imbalance, a code change and a baseband delay recover the offsets within
+1 uV, and a factor of 2, a swapped I and Q, a wrong sign and a baseband
+phase off by pi each fail them. Offsets solved at mid codes miss the chosen
+codes when the trim pairs' DC moves with the code, which a further test
+shows.
+
+Solved at 27 C and 2.5 V, the null leaves a residue at the ends, because
+every offset source scales with absolute temperature while the wanted tone
+does not. On the first trim runs of the averaged circuit (tt, samples 1 and
+2) the worst end lay 14.3 and 14.9 dB under the raw carrier of the
+confirming run, and the same end decks run again at 27 C and 2.5 V read the
+nulled carrier 34 to 36 dB under it, so the residue at the ends is drift
+and not the solve.
+
+The untrimmed gain at mid codes without mismatch (``make mid_gain``, commit
+f346a85, untrimmed run and replica at 27 C and 2.5 V) was -0.011 dB at tt,
+-0.026 dB at slow_cold and -0.004 dB at fast_hot, and the Q over I gain of
+two one-channel runs at codes 16, less half a gain step, agreed with it
+within 0.01 dB. There is no systematic part to centre. Sample n draws with
+seed n at every corner, so the fifteen trim runs of a sign-off are five
+draws seen at three corners, and the one-sided spread of the earlier CI
+runs came from four of five draws of the single-instance baseband pairs.
+
+``make burst`` (studies/burst.py, commit 1ac6a71 with the design notes and
+the Makefile's dependency line of that target changed, tt samples 1 and 2)
+trims and nulls each sample as the trim bench does, then releases PD
+through 50 ohm with a 100 ps edge and runs 60 ns with codes and offsets
+applied. doc/records/burst.txt gives the wanted tone, image and nulled
+carrier in each baseband period after release and from window starts every
+0.25 ns. The image held 40 dB or more under the wanted tone from a window
+start 14.5 ns (sample 1) and 15.25 ns (sample 2) after release, which is
+the wake-up of the output, and lay within 1 dB of its settled 50.02 and
+64.96 dBc from 24.75 and 33.5 ns. The second figure is the wander of a
+65 dBc reading at the settling floor rather than settling. The nulled
+carrier settled at 68 to 69 dBc. With self-heating switched off in the
+baseband pairs of sample 1, as an experiment only, both times moved by at
+most 0.25 ns, so those pairs no longer hold the burst back. The image
+follows the output's wake-up, which is the nsig line charging the signal
+path's tails.
+
