@@ -190,7 +190,7 @@ crossed: kit extract
 # shows the two together.
 FIGURES := build/figures
 figures: kit extract
-	signoff sim signoff/roamix.toml ssb --corner tt --samples 1 -j 2 --out $(FIGURES)/ssb
+	signoff sim signoff/roamix.toml ssb --corner tt --samples 2 -j 3 --out $(FIGURES)/ssb
 	signoff sim signoff/roamix.toml wakeup --corner tt -j 2 --out $(FIGURES)/wakeup
 	signoff sim signoff/core.toml divide --corner tt --samples 20 --at fin=10.5e9 -j 2 --out $(FIGURES)/quadseeds
 	$(PYTHON) studies/figures.py $(FIGURES)

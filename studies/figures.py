@@ -252,8 +252,7 @@ def spectrum_figure(out, commit, path):
                    f"{SSB_SAMPLE}", fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
-    command = (f"signoff sim signoff/roamix.toml ssb --corner tt --samples {SSB_SAMPLE} "
-               f"-j 2 --out {out}")
+    command = f"signoff sim signoff/roamix.toml ssb --corner tt --samples 2 -j 3 --out {out}"
     text = caption(command, f"tt (blue stems) and tt_sample_{SSB_SAMPLE} (red crosses)",
                    netlists.pop(), commit)
     harmonics = ", ".join(str(n) for n in HARMONICS)
@@ -339,7 +338,7 @@ def quadrature_figure(out, commit, path):
     axes.set_title(f"LO quadrature error at typical, {QUAD_FIN / 1e9:.1f} GHz input, "
                    f"limit +-{QUAD_LIMIT:g} deg", fontsize=10)
     axes.grid(axis="y", alpha=0.3)
-    command = (f"signoff sim signoff/roamix.toml divide --corner tt --samples {len(seeds)} "
+    command = (f"signoff sim signoff/core.toml divide --corner tt --samples {len(seeds)} "
                f"--at fin={QUAD_AT} -j 2 --out {out}")
     text = caption(command, "tt", netlists.pop(), commit)
     text += f"\n{len(seeds)} samples, rms {rms:.2f} deg, largest magnitude {abs(worst):.2f} deg ({worst:+.2f})"
