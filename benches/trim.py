@@ -72,7 +72,7 @@ BODY = """
 .param ph   = {ph}
 .param gn   = {gn}
 
-Vpd   pd   0 0
+{pd}
 {stimulus}
 {nodesets}
 .control
@@ -89,6 +89,9 @@ set wr_vecnames
 wrdata {wave} vout
 .endc
 """
+
+
+PD_LOW = "Vpd   pd   0 0"
 
 
 def marks():
@@ -118,22 +121,26 @@ class Trim:
         # and the operating point fails, so those nodes start at zero rise.
         self.nodesets = thermal_nodesets(context.netlist, self.stimulus)
 
-    def wave(self, vdd, temp, ph, gn, stop, dci=0.0, dcq=0.0):
+    def wave(self, vdd, temp, ph, gn, stop, dci=0.0, dcq=0.0, pd=PD_LOW, nodesets=(),
+             kind="trim run"):
         """Run the macro at vdd and temp with codes ph and gn to stop; return (time, vout).
 
         dci and dcq are the differential DC offsets of the I and Q baseband (V).
+        pd holds the lines that drive the PD pin, nodesets any more .nodeset
+        lines, and kind names the run in the deck's title.
         """
         self.runs += 1
         wave = f"trim_run{self.runs}.txt"
         header = self.context.header_at(vdd, temp)
-        body = (BODY.replace("{stimulus}", self.stimulus).replace("{nodesets}", self.nodesets)
+        body = (BODY.replace("{pd}", pd).replace("{stimulus}", self.stimulus)
+                .replace("{nodesets}", "\n".join([self.nodesets, *nodesets]))
                 .replace("{marks}", marks()).replace("{wave}", wave).replace("{ph}", str(ph))
                 .replace("{gn}", str(gn)).replace("{step}", self.step)
                 .replace("{stop}", f"{stop:.5g}").replace("{abb}", f"{ABB:g}")
                 .replace("{dci}", f"{dci:.6e}").replace("{dcq}", f"{dcq:.6e}")
                 .replace("{reltol}", f"{RELTOL:g}"))
         deck = self.context.deck(f"trim_run{self.runs}.sp",
-                                 f"roamix trim run {self.runs}: {vdd} V, {temp} C, codes {ph} {gn}",
+                                 f"roamix {kind} {self.runs}: {vdd} V, {temp} C, codes {ph} {gn}",
                                  body, header=header)
         log = self.context.run(deck, minutes=20)
         if "non-existent node" in log:

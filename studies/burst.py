@@ -13,12 +13,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
                                 "benches"))
 
 import numpy as np  # noqa: E402
-from common import (TOP, Context, commit_label, dummy_nodesets, stimulus,  # noqa: E402
-                    thermal_nodesets)
+from common import TOP, Context, commit_label, dummy_nodesets  # noqa: E402
 
 from roamix.measure import FLOOR_MARGIN_DB, output_tones, settling_error_dbc  # noqa: E402
 from roamix.netlist import npn_devices  # noqa: E402
-from roamix.spice import read_measures, read_wrdata  # noqa: E402
 from roamix.trim import null_offsets  # noqa: E402
 import trim  # noqa: E402
 
@@ -38,29 +36,6 @@ TOLERANCE     = 1.0       # dB
 # 65 dBc wanders by more than 0.5 dB at that error.
 SETTLED       = 8e-9
 SETTLED_ERROR = -LIMIT_DBC - FLOOR_MARGIN_DB
-
-BODY = """
-.param fclk = 10.5e9
-.param fbb  = 120e6
-.param abb  = {abb}
-.param bbcm = 1.3
-.param dci  = {dci}
-.param dcq  = {dcq}
-.param ph   = {ph}
-.param gn   = {gn}
-
-Vpd   spd  0 pwl(0 {{vdd}} {release:g} {{vdd}} {edge_end:g} 0)
-Rpd   spd  pd {source:g}
-{stimulus}
-{nodesets}
-.control
-{marks}
-save v(outp) v(outn)
-tran 1p {stop:.5g} 0 {step}
-{wave_lines}
-.endc
-"""
-
 
 # -----------------------------------------------------------------------------
 # Reading the burst
@@ -99,36 +74,38 @@ def settled_ratio(starts, ratios, span=SETTLED, error_dbc=SETTLED_ERROR):
     return complex(ratios[starts >= from_start].mean())
 
 
-def time_within(starts, values_db, final_db, tolerance_db=TOLERANCE):
-    """Earliest window start from which every reading lies within tolerance_db of final_db."""
+def readings(starts, values_db):
+    """Window starts and readings as arrays, checked for length and finite values."""
     starts = np.asarray(starts, dtype=float)
     values_db = np.asarray(values_db, dtype=float)
     if starts.shape != values_db.shape or starts.size == 0:
         raise ValueError("window starts and readings differ in length or are empty")
     if not np.all(np.isfinite(values_db)):
         raise ValueError("a reading is not finite")
-    outside = np.nonzero(np.abs(values_db - final_db) > tolerance_db)[0]
-    if outside.size == 0:
+    return starts, values_db
+
+
+def after_last(starts, outside, what):
+    """The window start after the last reading flagged in outside."""
+    flagged = np.nonzero(outside)[0]
+    if flagged.size == 0:
         return float(starts[0])
-    if outside[-1] == starts.size - 1:
-        raise ValueError(f"the last reading lies more than {tolerance_db:g} dB from {final_db:.2f}")
-    return float(starts[outside[-1] + 1])
+    if flagged[-1] == starts.size - 1:
+        raise ValueError(f"the last reading lies {what}")
+    return float(starts[flagged[-1] + 1])
+
+
+def time_within(starts, values_db, final_db, tolerance_db=TOLERANCE):
+    """Earliest window start from which every reading lies within tolerance_db of final_db."""
+    starts, values_db = readings(starts, values_db)
+    return after_last(starts, np.abs(values_db - final_db) > tolerance_db,
+                      f"more than {tolerance_db:g} dB from {final_db:.2f}")
 
 
 def first_above(starts, values_db, level_db):
     """Earliest window start from which every reading is level_db or more."""
-    starts = np.asarray(starts, dtype=float)
-    values_db = np.asarray(values_db, dtype=float)
-    if starts.shape != values_db.shape or starts.size == 0:
-        raise ValueError("window starts and readings differ in length or are empty")
-    if not np.all(np.isfinite(values_db)):
-        raise ValueError("a reading is not finite")
-    under = np.nonzero(values_db < level_db)[0]
-    if under.size == 0:
-        return float(starts[0])
-    if under[-1] == starts.size - 1:
-        raise ValueError(f"the last reading lies under {level_db:g} dB")
-    return float(starts[under[-1] + 1])
+    starts, values_db = readings(starts, values_db)
+    return after_last(starts, values_db < level_db, f"under {level_db:g} dB")
 
 
 # -----------------------------------------------------------------------------
@@ -137,24 +114,12 @@ def first_above(starts, values_db, level_db):
 
 def burst_wave(context, bench, ph, gn, dci, dcq):
     """Run PD release with codes and offsets applied; return (time, vout)."""
-    macro = stimulus()
-    devices = npn_devices([context.netlist, TOP], macro)
-    nodesets = "\n".join([thermal_nodesets(context.netlist, macro), *dummy_nodesets(devices)])
+    devices = npn_devices([context.netlist, TOP], bench.stimulus)
     release = T_RELEASE - PD_EDGE / 2
-    body = BODY.format(abb=f"{trim.ABB:g}", dci=f"{dci:.6e}", dcq=f"{dcq:.6e}", ph=ph, gn=gn,
-                       release=release, edge_end=release + PD_EDGE, source=PD_SOURCE,
-                       stimulus=macro, nodesets=nodesets, marks=trim.marks(),
-                       stop=T_RELEASE + T_BURST + 50e-12, step=trim.MAX_STEP,
-                       wave_lines="\n".join(["let vout = v(outp) - v(outn)", "set wr_singlescale",
-                                             "set wr_vecnames", "wrdata burst.txt vout"]))
-    deck = context.deck("burst.sp", f"roamix burst after PD release, codes {ph} {gn}", body)
-    log = context.run(deck, minutes=60)
-    drawn = read_measures(log, [f"mark{number}" for number in range(len(trim.MARKED))])
-    if drawn != bench.first_marks:
-        raise RuntimeError(f"the burst run drew another mismatch: {drawn} "
-                           f"against {bench.first_marks}")
-    data = read_wrdata(os.path.join(context.dir, "burst.txt"), ["vout"])
-    return data["time"], data["vout"]
+    pd = (f"Vpd   spd  0 pwl(0 {{vdd}} {release:g} {{vdd}} {release + PD_EDGE:g} 0)\n"
+          f"Rpd   spd  pd {PD_SOURCE:g}")
+    return bench.wave(trim.TRIM_VDD, trim.TRIM_TEMP, ph, gn, T_RELEASE + T_BURST + 50e-12,
+                      dci, dcq, pd=pd, nodesets=dummy_nodesets(devices), kind="burst run")
 
 
 def main():
@@ -220,7 +185,8 @@ def record(runs, output):
              f"schematic), {commit_label()}",
              f"# PD released through {PD_SOURCE} ohm with a {PD_EDGE * 1e12:g} ps edge at "
              f"{T_RELEASE * 1e9:g} ns, 0.15 V peak differential I/Q tone at 120 MHz running "
-             "through power-down, one-period tone fits"]
+             f"through power-down, reltol {trim.RELTOL:g} and a {trim.MAX_STEP}s step as in the "
+             "trim bench, one-period tone fits"]
     for folder in folders:
         lines.append(f"# run {os.path.relpath(folder, runs)}")
         with open(os.path.join(folder, "burst_record.txt")) as handle:
