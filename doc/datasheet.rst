@@ -293,12 +293,14 @@ further round. Each DAC is therefore measured at five to seven of its 32
 codes, and at further codes only when the prediction misses.
 
 Last, one confirming run at the chosen codes, 27 C and 2.5 V, gives the
-trimmed suppression, read from 6 ns. Sign-off then repeats the run at the
-four supply and temperature ends (2.375 and 2.625 V, -20 and 85 C) with the
-same codes, read from 4.5 ns. Each read start holds the settling error of
-the run 24.6 dB under its row's limit, so that the limit itself is read to
-0.5 dB, and a reading above the floor of its start (40.8 dBc trimmed, 35.4
-dBc at the ends) only shows that the suppression lies above that floor. Each
+trimmed suppression, read from 5.5 ns, and the carrier null of section 5.4.
+Sign-off then repeats the run at the four supply and temperature ends
+(2.375 and 2.625 V, -20 and 85 C) with the same codes and offsets, read from
+4.5 ns. Each read start holds the settling error of the run 24.6 dB under
+its row's limit, so that the limit itself is read to 0.5 dB, and a reading
+above the floor of its start (46.3 dBc trimmed, 39.1 dBc for the image and
+35.4 dBc for the carrier at the ends) only shows that the figure lies above
+that floor. Each
 run is its own ngspice start on one netlist and seed, and the drawn emitter
 areas of six HBTs are compared between runs to show that every run draws the
 same mismatch. The procedure is tested in tests/test_trim.py on synthetic
@@ -355,6 +357,41 @@ Code    Phase step (deg)  Gain step (dB)
 Without mismatch the phase table is antisymmetric about mid scale. The gain
 table runs from -1.35 to +1.17 dB, because the injection adds a linear share
 of the Q path, which is smaller in dB above mid scale than below it.
+
+5.4 Carrier null
+^^^^^^^^^^^^^^^^
+
+The carrier at fLO comes from offsets in the baseband pairs, the trim pairs
+and the quads. The baseband inputs are DC-coupled, so the procedure nulls
+it with differential DC offsets dI and dQ on the I and Q inputs, which the
+baseband DAC adds to its signal. They are solved from the confirming run,
+where the codes are in and the I and Q axes are orthogonal: the carrier,
+the wanted tone and the image of that run's fit and the baseband phase
+theta_b give the conversion of each input, and dI and dQ cancel the
+carrier. Offsets solved in the untrimmed run would not do, because the trim
+pairs' DC into the quad emitters moves with every code. The offsets count
+inside the 0.25 V full scale, so the procedure fails when either exceeds
+the 0.1 V that the nominal 0.15 V of baseband leaves.
+
+A null solved at 27 C and 2.5 V drifts at the supply and temperature ends,
+because the offsets scale with absolute temperature. The row
+carrier_nulled_ends, one of the project's own, holds the nulled carrier at
+the four ends 35 dB or more under the wanted tone on every mismatch sample
+at every corner. The figures are in section 5.5.
+
+5.5 Output spectrum
+^^^^^^^^^^^^^^^^^^^
+
+Every trim run fits the output for the wanted tone, the image, the carrier
+and the LO harmonics with their baseband sidebands. The table below, made
+by ``make spurs`` from the trim runs of one whole sign-off, gives each tone
+in dB under the wanted tone, worst to best over the five mismatch samples
+of each corner, for the untrimmed run at mid codes, the confirming run
+before the null and the four ends after it. 2 fLO is the LO input
+frequency, and 3 fLO + fbb is the third harmonic of the switching, which a
+filter after the macro removes.
+
+.. include:: spurs.rst
 
 6. Power-down and wake-up
 -------------------------
