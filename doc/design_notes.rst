@@ -938,20 +938,21 @@ seed n at every corner, so the fifteen trim runs of a sign-off are five
 draws seen at three corners, and the one-sided spread of the earlier CI
 runs came from four of five draws of the single-instance baseband pairs.
 
-``make burst`` (studies/burst.py, commit 1ac6a71 with the design notes and
-the Makefile's dependency line of that target changed, tt samples 1 and 2)
+``make burst`` (studies/burst.py, commit ec436a2, tt samples 1 and 2)
 trims and nulls each sample as the trim bench does, then releases PD
 through 50 ohm with a 100 ps edge and runs 60 ns with codes and offsets
-applied. doc/records/burst.txt gives the wanted tone, image and nulled
-carrier in each baseband period after release and from window starts every
-0.25 ns. The image held 40 dB or more under the wanted tone from a window
-start 14.5 ns (sample 1) and 15.25 ns (sample 2) after release, which is
-the wake-up of the output, and lay within 1 dB of its settled 50.02 and
-64.96 dBc from 24.75 and 33.5 ns. The second figure is the wander of a
+applied, through the trim bench's deck (3 ps, reltol 1e-3).
+doc/records/burst.txt gives the wanted tone, image and nulled carrier in
+each baseband period after release and from window starts every 0.25 ns.
+The image held 40 dB or more under the wanted tone from a window start
+14.5 ns (sample 1) and 15.25 ns (sample 2) after release, which is the
+wake-up of the output, and lay within 1 dB of its settled 50.07 and
+64.73 dBc from 24.75 and 33.5 ns. The second figure is the wander of a
 65 dBc reading at the settling floor rather than settling. The nulled
-carrier settled at 68 to 69 dBc. With self-heating switched off in the
-baseband pairs of sample 1, as an experiment only, both times moved by at
-most 0.25 ns, so those pairs no longer hold the burst back. The image
-follows the output's wake-up, which is the nsig line charging the signal
-path's tails.
+carrier settled 67.5 to 71.3 dB under the wanted tone. An earlier run of
+sample 1 at reltol 1e-4, repeated with self-heating switched off in the
+baseband pairs as an experiment only, moved neither time by more than
+0.25 ns, so those pairs no longer hold the burst back. The image follows
+the output's wake-up, which is the nsig line charging the signal path's
+tails.
 
