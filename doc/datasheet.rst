@@ -429,6 +429,16 @@ Highest Vce of a conducting HBT             1.292 V        fast_hot, -20 C   1.5
 Highest base path resistance in power-down  0.10943 Mohm   slow_cold         10 Mohm
 ==========================================  =============  ================  ========
 
+A burst starts with its preamble, so the image must be low soon after
+release as well. ``make burst`` trims and nulls two typical mismatch
+samples, releases PD and fits the output over one baseband period from
+every 0.25 ns of window start (doc/records/burst.txt, extracted core, other
+blocks schematic). The image lay 40 dB or more under the wanted tone from a
+window start 14.5 ns (sample 1) and 15.25 ns (sample 2) after release,
+which is as soon as the output itself has woken, and the nulled carrier
+settled 67.5 to 71.3 dB under the wanted tone. An image that settles near
+50 dBc came within 1 dB of its final reading 24.75 ns after release.
+
 7. Behavioural model
 --------------------
 
