@@ -310,53 +310,53 @@ signals with a known imbalance.
 ^^^^^^^^^^^^^^^
 
 The table below gives the phase and gain correction of every code of the two
-DACs, against the mean of codes 15 and 16. It comes from one run of
-``signoff sim signoff/roamix.toml trimstep --corner tt -j 1`` on commit
-363eb35 (typical corner, 27 C, 2.5 V, no mismatch, schematics of the bias
-cell, mixers, trim DACs and output stage, which is all that the replica
-holds). The mean steps from code 0 to code 31 were 0.4225 deg and 0.08134 dB
-per code.
+DACs, against the mean of codes 15 and 16. It comes from the trimstep run at
+tt of the CI run of ``.ci/run`` on commit f33d675 (typical corner, 27 C,
+2.5 V, no mismatch, schematics of the bias cell, mixers, trim DACs and
+output stage, which is all that the replica holds). The mean steps from
+code 0 to code 31 were 0.4858 deg and 0.10085 dB per code.
 
 ======  ================  ===============
 Code    Phase step (deg)  Gain step (dB)
 ======  ================  ===============
-0       -6.549            -1.3516
-1       -6.100            -1.2469
-2       -5.657            -1.1461
-3       -5.220            -1.0486
-4       -4.787            -0.9540
-5       -4.359            -0.8619
-6       -3.934            -0.7722
-7       -3.511            -0.6845
-8       -3.092            -0.5988
-9       -2.675            -0.5148
-10      -2.260            -0.4324
-11      -1.847            -0.3513
-12      -1.435            -0.2715
-13      -1.024            -0.1928
-14      -0.614            -0.1151
-15      -0.205            -0.0382
-16      +0.205            +0.0380
-17      +0.614            +0.1136
-18      +1.024            +0.1886
-19      +1.435            +0.2633
-20      +1.847            +0.3377
-21      +2.260            +0.4119
-22      +2.675            +0.4861
-23      +3.092            +0.5603
-24      +3.511            +0.6347
-25      +3.934            +0.7093
-26      +4.359            +0.7843
-27      +4.787            +0.8598
-28      +5.220            +0.9359
-29      +5.657            +1.0128
-30      +6.100            +1.0906
-31      +6.549            +1.1699
+0       -7.530            -1.7029
+1       -7.043            -1.5800
+2       -6.557            -1.4597
+3       -6.071            -1.3414
+4       -5.586            -1.2251
+5       -5.100            -1.1106
+6       -4.615            -0.9979
+7       -4.129            -0.8868
+8       -3.644            -0.7772
+9       -3.158            -0.6692
+10      -2.673            -0.5626
+11      -2.187            -0.4575
+12      -1.701            -0.3536
+13      -1.215            -0.2511
+14      -0.729            -0.1497
+15      -0.243            -0.0496
+16      +0.243            +0.0493
+17      +0.729            +0.1472
+18      +1.215            +0.2440
+19      +1.701            +0.3398
+20      +2.187            +0.4346
+21      +2.673            +0.5284
+22      +3.158            +0.6214
+23      +3.644            +0.7134
+24      +4.129            +0.8047
+25      +4.615            +0.8951
+26      +5.100            +0.9847
+27      +5.586            +1.0737
+28      +6.071            +1.1619
+29      +6.557            +1.2496
+30      +7.043            +1.3367
+31      +7.530            +1.4235
 ======  ================  ===============
 
 Without mismatch the phase table is antisymmetric about mid scale. The gain
-table runs from -1.35 to +1.17 dB, because the injection adds a linear share
-of the Q path, which is smaller in dB above mid scale than below it.
+table runs from -1.70 to +1.42 dB, because the injection adds a linear share
+of the Q path, which is smaller in dB above mid scale than below it. Half a
+phase code leaves 0.24 deg, an image 53.6 dB under the wanted tone.
 
 5.4 Carrier null
 ^^^^^^^^^^^^^^^^
