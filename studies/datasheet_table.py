@@ -71,13 +71,16 @@ def read_limits(config_path, root):
     corners = [corner["name"] for corner in limits.get("corner", [])]
     if not corners:
         raise ValueError(f"{limits_path}: no corners")
+    # the locked rows, then the configuration's own
     rows = []
-    for spec in limits.get("spec", []):
+    specs = [(limits_path, spec) for spec in limits.get("spec", [])]
+    specs += [(config_path, spec) for spec in config.get("spec", [])]
+    for source, spec in specs:
         for key in ("name", "figure"):
             if key not in spec:
-                raise ValueError(f"{limits_path}: a spec row has no {key}")
+                raise ValueError(f"{source}: a spec row has no {key}")
         if "min" not in spec and "max" not in spec:
-            raise ValueError(f"{limits_path}: row {spec['name']} has no limit")
+            raise ValueError(f"{source}: row {spec['name']} has no limit")
         points = math.prod(len(value) if isinstance(value, list) else 1
                            for value in spec.get("at", {}).values())
         expected = len(spec.get("corners", corners)) * points * spec.get("samples", 1)

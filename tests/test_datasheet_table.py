@@ -213,3 +213,27 @@ def test_read_floors_rejects(tmp_path, text, message):
     bad.write_text("row,floor\ngain,10\n")
     with pytest.raises(ValueError, match="header"):
         table.read_floors(str(bad))
+
+
+# -----------------------------------------------------------------------------
+# Rows of the configuration's own
+# -----------------------------------------------------------------------------
+
+def test_own_rows_follow_the_locked_rows(tmp_path):
+    limits_path, _, locked = table.read_limits(CONFIG, CASES)
+    config = tmp_path / "own.toml"
+    config.write_text(f'include = "{os.path.relpath(limits_path, tmp_path)}"\n\n'
+                      '[[spec]]\nname = "leak"\nfigure = "pair.leak_dbc"\nmin = 35\n'
+                      'unit = "dBc"\nsamples = 5\ncorners = ["typ"]\n')
+    _, _, rows = table.read_limits(str(config), str(tmp_path))
+    assert [row.name for row in rows] == [row.name for row in locked] + ["leak"]
+    assert (rows[-1].low, rows[-1].high, rows[-1].expected, rows[-1].bench) == (35, None, 5, "pair")
+
+
+def test_own_row_without_a_limit_raises(tmp_path):
+    limits_path, _, _ = table.read_limits(CONFIG, CASES)
+    config = tmp_path / "own.toml"
+    config.write_text(f'include = "{os.path.relpath(limits_path, tmp_path)}"\n\n'
+                      '[[spec]]\nname = "leak"\nfigure = "pair.leak_dbc"\n')
+    with pytest.raises(ValueError, match="own.toml: row leak has no limit"):
+        table.read_limits(str(config), str(tmp_path))
