@@ -187,7 +187,7 @@ class SignalPath:
 
 
 def code_steps(context):
-    body = steps.replica_text() + "\n.control\nop\n.endc\n"
+    body = steps.replica_text(context.netlist) + "\n.control\nop\n.endc\n"
     deck = context.deck("steps.sp", "roamix trim code steps, quads held by DC", body)
     session = Session(deck, context.dir, log_name="steps.log")
     try:

@@ -6,6 +6,7 @@ cell and the mixer quads held by DC, so the trim steps come from an AC run
 at 120 MHz at the corner and seed of the bench that runs it."""
 import numpy as np
 
+from common import thermal_nodesets
 from roamix.spice import read_measures
 from roamix.trim import gain_table, phase_table
 
@@ -61,13 +62,20 @@ Rsload soutp soutn 100
 """
 
 
-def replica_text():
+def replica_text(netlist):
+    """The replica's deck text, with a thermal .nodeset on each of its HBTs.
+
+    From 85 C the kit's self-heating model returned NaN in the first
+    iterations of the replica's operating point and stopped it at one code
+    of a sweep, as it did in the whole-macro runs before they had these.
+    """
     codes = []
     for trim in ("ph", "gn"):
         for bit in range(4, -1, -1):
             level = "{vdd}" if bit == 4 else "0"
             codes.append(f"Vs{trim}{bit} s{trim}{bit} 0 {level}")
-    return REPLICA.replace("{codes}", "\n".join(codes))
+    text = REPLICA.replace("{codes}", "\n".join(codes))
+    return text + "\n" + thermal_nodesets(netlist, text, tops=("xsbias", "xspath")) + "\n"
 
 
 def _set_code(trim, code, vdd):

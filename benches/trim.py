@@ -222,7 +222,7 @@ def run_procedure(context, wanted, image):
     """
     # The replica holds copies of the signal path's devices, so its draw is
     # its own; it shares the corner and the seed of this run.
-    body = steps.replica_text() + "\n.control\nop\n.endc\n"
+    body = steps.replica_text(context.netlist) + "\n.control\nop\n.endc\n"
     deck = context.deck("steps.sp", "roamix trim code steps, quads held by DC", body,
                         header=context.header_at(TRIM_VDD, TRIM_TEMP))
     session = Session(deck, context.dir, log_name="steps.log")

@@ -18,7 +18,7 @@ import steps  # noqa: E402
 
 def main():
     context = Context()
-    body = steps.replica_text() + "\n.control\nop\n.endc\n"
+    body = steps.replica_text(context.netlist) + "\n.control\nop\n.endc\n"
     deck = context.deck("trimstep.sp", "roamix trim code steps, quads held by DC",
                         body, top=True)
     session = Session(deck, context.dir)

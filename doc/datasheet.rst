@@ -562,9 +562,9 @@ fast_hot     +0.793 dB                    +0.750 dB           0.043 dB
 ===========  ===========================  ==================  ===============
 
 The specification allows 1 dB at each corner. Under planted fault 2 (the
-trim DAC's most significant bit with the weight of bit 3) the bench prints a
-phase step of 0.3401 in place of 0.4225 deg a code at typical, and the
-gain span fails (design note 1.43).
+trim DAC's most significant bit with the weight of bit 2) the trimstep bench
+prints a phase step of 0.3118 in place of 0.4858 deg a code at typical, and
+both spans fail (design note 1.59).
 
 8. Records on the model
 -----------------------

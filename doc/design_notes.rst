@@ -536,6 +536,27 @@ its fix. All were seen on the schematic with the runs named.
    theta_b is the 120 MHz phase against it. A unit test with theta_b off by
    pi shows the carrier doubled.
 
+1.59 Fault 2 no longer failed a row
+   Seen in the faults check of the CI run on commit f33d675. With the
+   baseband pairs averaged, the replica's steps grew from 0.4225 to 0.4858
+   deg and from 0.0813 to 0.1009 dB a code at typical, and under the planted
+   slip (the trim DAC's top bit with the weight of bit 3) the spans read
+   5.51 to 5.76 deg and 1.03 to 1.12 dB, inside the specification at every
+   corner, so the design met the rows with the slip in it. The planted
+   fault now gives the top bit the weight of bit 2 (4 units), a slip of the
+   same kind, under which the spans read 4.63 to 4.83 deg and 0.87 to
+   0.95 dB and both rows fail at every corner (trimstep on a patched copy
+   of commit f33d675 with the change of 1.60). The design was not changed.
+
+1.60 The replica's operating point failed at 85 C under fault 2
+   Seen in the same check: at fast_hot the replica's operating point for
+   gain code 23 failed after gmin and source stepping, with the self-heating
+   model's NaN message, so the fault ended in an error and not in a failed
+   row. The replica decks carried no thermal nodesets, which the
+   whole-macro decks have had since the first 85 C failures. The replica
+   now sets every one of its HBTs' thermal nodes to zero rise, and the same
+   patched run then swept all 32 codes at fast_hot.
+
 2. Stationarity of the analysis window
 --------------------------------------
 

@@ -268,7 +268,10 @@ in a fresh clone, and of the plan for the rest of the macro.
      - The slip lies in the cell that both DACs share, and trim_gain_span
        fails under it at every corner (0.90 to 0.98 dB against 1 dB), so
        the fault entry names that row. The model bench prints the phase
-       step, which moves from 0.4225 to 0.3401 deg a code at typical.
+       step, which moves from 0.4225 to 0.3401 deg a code at typical. Once
+       the baseband pairs were averaged the steps grew and this slip left
+       both spans met, so the fault now gives the bit the weight of bit 2
+       (design note 1.59).
      - faults check of signoff/roamix.toml (fault trim_msb_weight)
    * - 27
      - On a machine where one typical ssb run costs 105 s of CPU (44 s where

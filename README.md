@@ -30,73 +30,81 @@ on it. The datasheet is doc/datasheet.rst.
 
 ## 1. Results
 
-The figures below come from `.ci/run` in a fresh clone of commit 754d7d0 on
-2026-12-20 (8 cores, empty HOME), which ran `signoff run` on
-signoff/core.toml and on signoff/roamix.toml, both SIGNOFF PASS, and are
-copied from the spec tables that run left in build/signoff/*/spec. Each is
-the worst value over the row's corners, `at` points and mismatch samples.
-The LO core (divider and LO buffers) was simulated from its extracted layout
-in every row, and the bias, mixers, trim DACs and output stage from their
-schematics with junction areas and estimated wire loads. signoff prints "on
-the schematic" for a row whenever any block of it is a schematic. model_gain
-compares the Verilog-A model with a whole-macro run at the same corner. The
-last row is the quadrature row of the core configuration alone. The
-datasheet (doc/datasheet.rst) gives every row with its typical figure.
+The figures below come from `.ci/run` in a fresh clone of commit f33d675 on
+2026-12-21 (8 cores, empty HOME), which ran `signoff run` on
+signoff/core.toml and on signoff/roamix.toml, and are copied from the spec
+tables that run left in build/signoff/*/spec. Each is the worst value over
+the row's corners, `at` points and mismatch samples. The LO core (divider
+and LO buffers) was simulated from its extracted layout in every row, and
+the bias, mixers, trim DACs and output stage from their schematics with
+junction areas and estimated wire loads. signoff prints "on the schematic"
+for a row whenever any block of it is a schematic. model_gain compares the
+Verilog-A model with a whole-macro run at the same corner. The quadrature
+row belongs to the core configuration alone, and carrier_nulled_ends is a
+row of the project's own in signoff/roamix.toml. Every row was met in that
+run. Its planted fault trim_msb_weight ended in an operating-point error of
+the replica at fast_hot instead of a failing row, and the fix is described
+under section 5.
 
 A suppression figure is read from one baseband period of a run that starts
 from an operating point, and the macro is still settling then. Each
-suppression row reads from the start that keeps its settling error 24.6 dB
-under its limit (design notes, section 7), so a figure at the limit holds
-to 0.5 dB. A reading above the floor of its start only shows that the
-suppression lies above that floor, and the table gives it that way, with
+suppression and carrier row reads from the start that keeps its settling
+error 24.6 dB under its limit (design notes, section 7), so a figure at the
+limit holds to 0.5 dB. A reading above the floor of its start only shows
+that the figure lies above that floor, and the table gives it that way, with
 the reading in parentheses.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | at least 30 dBc | above 33.5 dBc (54.81) | tt | met on the schematic |
-| function_corners | at least 30 dBc | above 33.5 dBc (53.04) | fast_hot | met on the schematic |
+| function_typical | at least 30 dBc | above 35.3 dBc (52.07) | tt | met on the schematic |
+| function_corners | at least 30 dBc | above 32.5 dBc (50.6) | fast_hot | met on the schematic |
 | divide_by_two | at least 1.999, at most 2.001 | 1.9998 | slow_cold fin=9500000000.0 | met on the schematic |
-| quadrature_error | at most 4 deg | 0.458 deg | fast_hot fin=10500000000.0 sample 4 | met on the schematic |
-| suppression_trimmed | at least 40 dBc | above 40.8 dBc (51.33) | tt sample 5 | met on the schematic |
-| suppression_trimmed_stretch | at least 45 dBc | above 40.8 dBc (51.33), not resolved | tt sample 5 | printed met (stretch) |
-| suppression_ends | at least 35 dBc | above 35.4 dBc (41.13) | slow_cold sample 4 | met on the schematic |
-| trim_phase_span | at least 5 deg | 6.277 deg | slow_cold | met on the schematic |
-| trim_gain_span | at least 1 dB | 1.0879 dB | slow_cold | met on the schematic |
-| compression | at most 1 dB | 0.605 dB | slow_cold | met on the schematic |
-| wakeup | at most 50 ns | 19.396 ns | slow_cold temp=-20 | met on the schematic |
-| supply_current | at most 36 mA | 31.925 mA | tt | met on the schematic |
-| powerdown_current | at most 5 uA | 0.30491 uA | fast_hot | met on the schematic |
+| quadrature_error (core) | at most 4 deg | 0.458 deg | fast_hot fin=10500000000.0 sample 4 | met |
+| suppression_trimmed | at least 40 dBc | above 46.3 dBc (49.81) | tt sample 1 | met on the schematic |
+| suppression_trimmed_stretch | at least 45 dBc | above 46.3 dBc (49.81) | tt sample 1 | printed met (stretch) |
+| suppression_ends | at least 35 dBc | above 39.1 dBc (40.19) | slow_cold sample 5 | met on the schematic |
+| carrier_nulled_ends | at least 35 dBc | above 35.4 dBc (42.38) | slow_cold sample 1 | met on the schematic |
+| trim_phase_span | at least 5 deg | 7.201 deg | slow_cold | met on the schematic |
+| trim_gain_span | at least 1 dB | 1.3138 dB | slow_cold | met on the schematic |
+| compression | at most 1 dB | 0.611 dB | slow_cold | met on the schematic |
+| wakeup | at most 50 ns | 19.591 ns | slow_cold temp=-20 | met on the schematic |
+| supply_current | at most 36 mA | 32.013 mA | tt | met on the schematic |
+| powerdown_current | at most 5 uA | 0.34691 uA | fast_hot | met on the schematic |
 | hbt_vce | at most 1.5 V | 1.292 V | fast_hot temp=-20 | met on the schematic |
-| floating_base | at most 10 Mohm | 0.10943 Mohm | slow_cold | met on the schematic |
+| floating_base | at most 10 Mohm | 0.10934 Mohm | slow_cold | met on the schematic |
 | bias_startup | at least 0.95, at most 1.05 | 1 | tt | met on the schematic |
 | bias_stability | at least 45 deg | 96.602 deg | slow_cold | met |
 | line_stability | at least 45 deg | 70.903 deg | fast_hot | met on the schematic |
-| model_gain | at most 1 dB | 0.151 dB | slow_cold | met on the schematic |
-| quadrature_error (core) | at most 4 deg | 0.458 deg | fast_hot fin=10500000000.0 sample 4 | met |
+| model_gain | at most 1 dB | 0.224 dB | slow_cold | met on the schematic |
 
-The stretch row is read from the 6 ns start of the 40 dBc row, whose floor
-is 40.8 dBc, so it is printed met but not shown (a floor of 45 dBc would
-need a start of 7.75 ns). At typical the untrimmed suppression at mid codes
-read 37.15 to 41.50 dBc over the five mismatch samples, and the wanted tone
-was 138.5 mV peak into 100 ohm (about -10.2 dBm) at 0.15 V peak
-differential baseband. The line-driver loops read 70.9 to 73.3 deg (nsig)
-and 82.9 to 84.9 deg (nlo). DRC found no violation in the drawn core, LVS
-matched, and the core measures 63,297 um2 (doc/roamix_core_layout.png).
-Fault q_carrier_swap failed function_typical, fault q_route_long failed the
-core's quadrature_error, and fault trim_msb_weight (the trim DAC's most
-significant bit with the weight of bit 3) failed trim_gain_span, as planted.
-Under trim_msb_weight the phase span stays at 5.07 deg or more, inside its
-limit, so that fault is caught by the gain span (design note 1.43, review
-row 26).
+The stretch row is read from the same 5.5 ns start as the 40 dBc row, whose
+floor of 46.3 dBc resolves it. At typical the untrimmed suppression at mid
+codes read 47.03 to 55.71 dBc over the five mismatch samples, the untrimmed
+Q gain -0.081 to -0.030 dB, and the wanted tone was 153.1 mV peak into
+100 ohm (about -9.3 dBm) at 0.15 V peak differential baseband. Over the
+fifteen trim runs the carrier of the confirming run lay 32.30 to 37.60 dB
+under the wanted tone before the null, the null took at most 3.48 mV of
+offset on a channel, and doc/spurs.rst gives every tone of the trim runs
+before and after the null. The line-driver loops read 70.9 to 73.3 deg
+(nsig). DRC found no violation in the drawn core, LVS matched 127 devices
+and 11 ports, and the core measures 63,297 um2
+(doc/roamix_core_layout.png). Fault q_carrier_swap failed function_typical
+and fault q_route_long failed the core's quadrature_error, as planted.
 
-The model agreed with the whole macro within 0.151 dB at every corner, at
+The model agreed with the whole macro within 0.224 dB at every corner, at
 0.11 V peak a pin with phase code 0 and gain code 31, a point that no
-parameter is fitted at (conversion gain -0.475, -2.479 and +0.793 dB at tt,
-slow_cold and fast_hot). A model with its gain step reversed reads 1.03 to
-1.15 dB off there, and one with vsat halved 2.0 to 3.2 dB (design notes,
-section 6). The records on the model are in doc/records, each with the
-command, corner and commit that made it and its comparison with
-whole-macro runs.
+parameter is fitted at (conversion gain +0.382, -1.637 and +1.556 dB at tt,
+slow_cold and fast_hot). The records on the model in doc/records were made
+on an earlier circuit and were not made again.
+
+The baseband common mode is stated as 1.25 to 1.33 V, the range that
+`make cm_range` showed to keep every baseband pair under 0.3 V base to
+collector at full scale with 20 mV of nulling offset. The output pair reads
+0.372 to 0.390 V base to collector at fast process and full scale at every
+common mode, over the level rule of 0.3 V, and stays open in
+signoff/pending. `make burst` shows the image 40 dB or more under the
+wanted tone from 14.5 to 15.25 ns after PD release on two typical samples
+(doc/records/burst.txt).
 
 ## 2. Pins
 
