@@ -739,20 +739,24 @@ and gain code 31, where the gain step moves the conversion gain by about
 run on commit 754d7d0 (extracted core, other blocks schematic, no
 mismatch). Each parameter line of the bench's log names its runs.
 
-==============================  ============  ============  ============
-Figure                          tt            slow_cold     fast_hot
-==============================  ============  ============  ============
-model gain parameter (V/V)      0.947         0.778         1.089
-Rapp vsat (V), smooth           0.403, 1.26   0.257, 1.39   0.506, 1.21
-phase step (deg a code)         0.4225        0.4050        0.4166
-gain step (dB a code)           0.0813        0.0752        0.0835
-untrimmed imbalance (dB, deg)   -0.021, -0.33 -0.034, -0.30 -0.016, -0.37
-whole macro gain (dB)           -0.475        -2.479        +0.793
-model gain (dB)                 -0.544        -2.631        +0.750
-whole macro image (dBc)         -21.48        -22.07        -21.40
-model image (dBc)               -21.69        -22.76        -21.45
-model.gain_error_db             0.069         0.151         0.043
-==============================  ============  ============  ============
+==============================  ==============  ==============  ==============
+Figure                          tt              slow_cold       fast_hot
+==============================  ==============  ==============  ==============
+model gain parameter (V/V)      0.947           0.778           1.089
+Rapp vsat (V), smooth           0.403, 1.26     0.257, 1.39     0.506, 1.21
+phase step (deg a code)         0.4225          0.4050          0.4166
+gain step (dB a code)           0.0813          0.0752          0.0835
+untrimmed imbalance (dB, deg)   -0.021, -0.33   -0.034, -0.30   -0.016, -0.37
+whole macro gain (dB)           -0.475          -2.479          +0.793
+model gain (dB)                 -0.544          -2.631          +0.750
+whole macro image (dBc)         -21.48          -22.07          -21.40
+model image (dBc)               -21.69          -22.76          -21.45
+model.gain_error_db             0.069           0.151           0.043
+==============================  ==============  ==============  ==============
+
+On the averaged signal path the CI run on commit f33d675 read
+model.gain_error_db 0.098, 0.224 and 0.064 dB at tt, slow_cold and
+fast_hot, with a whole-macro gain of +0.382, -1.637 and +1.556 dB.
 
 Throw-away copies of the model deck with one parameter changed read the
 errors below against the same whole-macro runs (runs on the tree before
@@ -853,79 +857,75 @@ the CPU budget, stays at 2 ps.
 ----------------------
 
 CPU is counted in typical ssb runs (``signoff sim signoff/roamix.toml ssb
---corner tt -j 1``, user time) on the same machine, because one such run
-costs 44 s on one machine of this kind and 105 s on another. The CI run of
-``.ci/run`` on commit 754d7d0 (8 cores, fresh clone, empty HOME) took
-1,707 s and 11,512 s of CPU (11,424 s user and 88 s system). One typical
-ssb run on the same machine took 75.9 s of user time with nothing else
-running and 80.7 s right after that CI run with a niced record run beside
-it, so the CI run cost 143 to 152 typical ssb runs, against a budget of
-120 and an aim of 100. The first complete design cost about 180 on the
-machine where a run costs 105 s and 190 to 203 on the one where it costs
-44 s. A later CI run on commit 6bbdddf, with the same benches and figures,
-took 15,001 s of CPU on the same machine, and a typical ssb run just after
-it 81.7 s, a ratio of 184, because the eight parallel runs of CI slowed
-more than the single ssb run. The ratio is therefore good to about a fifth
-between runs on one machine.
+--corner tt -j 1``, user time) on the same machine. On the 8-core machine of
+this work one such run took 56.2 s on the circuits of commit a5837d8 with
+nothing else running and 65.2 s on commit d61f15c, so the averaged signal
+path (eight baseband units and four trim-pair units a side, the dummy
+attenuators without HBTs) makes every whole-macro run about 16 % dearer.
+The two decks run side by side on the loaded machine took 110.1 s and
+128.7 s (17 %), with 20,664 and 20,765 Newton iterations over the same 5,209
+time points, so the extra cost is in the devices and not in the time step.
+The same deck costs about twice its idle CPU when eight runs share the
+machine, which is how CI runs it.
 
-The table below gives each bench's runs in that CI run, from the first to
-the last file of each run folder (``python3 benches/cost_table.py
-build/signoff 75.9`` in the CI clone). With eight runs on eight cores the
-wall time of a run is close to its CPU. The planted faults (80 s and 101 s
-of wall time for the two configurations), the unit tests, the layout and
-extraction make up the rest.
+The CI run of ``.ci/run`` on commit f33d675 (fresh clone, empty HOME) took
+2,585 s (43.1 minutes) and 14,585 s of CPU (14,486 s user and 99 s
+system), with make figures and make burst running beside it for about
+half of that time. That is 224 typical runs against the budget of 120,
+which stays a listed miss in signoff/pending. The table below gives each
+bench's runs in it, from the first to the last file of each run folder
+(``python3 studies/cost_table.py build/signoff 56.2`` in the CI clone,
+counted against the ssb run of commit a5837d8), and the time-outs of both
+configurations are at least five times the longest run in it.
 
 =============  ==========  =====  =======  ========  ===========  =======
 Configuration  Bench       Runs   Seconds  Longest   ssb runs     Share
 =============  ==========  =====  =======  ========  ===========  =======
-roamix         trim        15     6,451    504       85.0         60.0 %
-roamix         wakeup      6      1,330    269       17.5         12.4 %
-roamix         model       3      675      237       8.9          6.3 %
-roamix         compress    3      634      222       8.4          5.9 %
-core           divide      30     568      29        7.5          5.3 %
-roamix         divide      36     507      21        6.7          4.7 %
-roamix         trimstep    3      215      94        2.8          2.0 %
-roamix         ssb         3      172      66        2.3          1.6 %
-roamix         floating    3      126      44        1.7          1.2 %
-roamix         startup     3      36       12        0.5          0.3 %
-roamix         pdcurrent   1      23       23        0.3          0.2 %
-roamix         lineloop    3      9        4         0.1          0.1 %
+roamix         trim        15     10,919   898       194.3        65.7 %
+roamix         wakeup      6      1,621    331       28.8         9.8 %
+core           divide      30     1,360    65        24.2         8.2 %
+roamix         model       3      786      280       14.0         4.7 %
+roamix         compress    3      780      309       13.9         4.7 %
+roamix         ssb         3      450      172       8.0          2.7 %
+roamix         trimstep    3      335      119       6.0          2.0 %
+roamix         divide      6      154      36        2.7          0.9 %
+roamix         floating    3      125      45        2.2          0.8 %
+roamix         startup     3      38       13        0.7          0.2 %
+roamix         pdcurrent   1      33       33        0.6          0.2 %
+roamix         lineloop    3      7        3         0.1          0.0 %
 roamix         biasloop    3      3        1         0.0          0.0 %
-all runs                   108    10,750             141.6
+all runs                   81     16,612             295.6
 =============  ==========  =====  =======  ========  ===========  =======
 
-The levers taken were a 3 ps step in the trim, compression, divide and
-model benches (1.49 and section 7), a wake-up run of 38.8 ns in place of
-48 ns (1.51), two compression runs in place of four (1.52), a
-power-down run of 7.6 ns (1.47) and one thread for numpy (1.50). The budget
-of 120 was not reached, and three attempts at the largest share, the trim,
-are recorded.
+The trim commands are two thirds of it. Each is six whole-macro runs, 10.4
+ns untrimmed, 13.9 ns trimmed and 12.9 ns at each end, together 76 ns of
+the averaged circuit at a 3 ps step and reltol 1e-3. The faster settling
+of the cooler baseband pairs moved the trimmed read start from 6 to 5.5 ns
+(section 7), while the nulled carrier keeps the ends at 4.5 ns.
+
+On a 2-core machine the same CI would need its 14,585 s of CPU on two
+cores, about two hours at this machine's loaded speed, over the 120 minutes
+that CI allows and far over the 80 minutes that each change is held to. The
+levers named for that machine were taken (reltol 1e-3 in the trim bench,
+read starts from the faster settling), and the averaging of the carrier
+sources made every run dearer by 16 %. Three attempts at the budget were
+made on the circuits before this change, on an 8-core machine where a
+typical ssb run took 75.9 s.
 
 1. A coarser step. At 3 ps a 20.2 ns trim run had 31 % fewer time points
    than at 2 ps and read within -71.0 dBc of it, and that step is taken.
-   At 4 ps it had only 11 % fewer points than at 3 ps (tt samples 1 and
-   2), because the local truncation error sets most steps from 3 ps on,
-   so 4 ps was not taken.
-2. A looser tolerance. reltol 1e-3 in place of 1e-4 on 3 ps trim runs of
-   12.4 to 13 ns (tt, slow_cold and fast_hot, both kinds of end) cost 4 to
-   16 % less CPU and read within -71.8 dBc of 1e-4. It would take about 9
-   typical runs off the trim, under a third of the excess, and leave the
-   trim bench on another tolerance than every other bench, so it was not
-   taken.
+   At 4 ps it had only 11 % fewer points than at 3 ps, because the local
+   truncation error sets most steps from 3 ps on.
+2. A looser tolerance. reltol 1e-3 in place of 1e-4 on 3 ps trim runs
+   cost 4 to 16 % less CPU and read within -71.8 dBc of 1e-4. It is now
+   taken, and the floor rerun of section 7 was made with it.
 3. A settled start. Starting every thermal node at its value of the last
-   nanosecond of an earlier run at the same conditions (tt sample 1,
-   trimmed) did not settle the reading sooner (section 1.49), so the read
-   starts stayed where the floor puts them.
+   nanosecond of an earlier run at the same conditions did not settle the
+   reading sooner (section 1.49).
 
-The trim commands alone cost 85 typical runs. Their six whole-macro runs are
-10.4 ns untrimmed, 14.4 ns trimmed and 12.9 ns at each end, against 10.4 ns
-each before, because the floor puts the trimmed read start at 6 ns and the
-ends at 4.5 ns (section 7). At the former 2 ns starts the same runs would
-cost about 70 typical runs. The remaining benches cost 57, of which the
-wake-up and the 66 divide runs of the two configurations are 32. So the
-budget cannot be met with the floor held without fewer whole-macro runs
-than the specification's rows ask for (15 trim commands of six runs each),
-and the best figure, 143 to 152, stands.
+The best figure of those runs was 143 to 152 typical runs. What remains is
+fewer whole-macro runs than the specification's fifteen trim commands, or a
+shorter run for each.
 
 9. Carrier null, spurs and the burst
 ------------------------------------
