@@ -868,33 +868,36 @@ time points, so the extra cost is in the devices and not in the time step.
 The same deck costs about twice its idle CPU when eight runs share the
 machine, which is how CI runs it.
 
-The CI run of ``.ci/run`` on commit f33d675 (fresh clone, empty HOME) took
-2,585 s (43.1 minutes) and 14,585 s of CPU (14,486 s user and 99 s
-system), with make figures and make burst running beside it for about
-half of that time. That is 224 typical runs against the budget of 120,
-which stays a listed miss in signoff/pending. The table below gives each
-bench's runs in it, from the first to the last file of each run folder
-(``python3 studies/cost_table.py build/signoff 56.2`` in the CI clone,
-counted against the ssb run of commit a5837d8), and the time-outs of both
-configurations are at least five times the longest run in it.
+The CI run of ``.ci/run`` on commit d61f15c (fresh clone, empty HOME,
+alone on the machine) took 1,602 s (26.7 minutes) and 10,856 s of CPU
+(10,784 s user and 72 s system), 166 typical runs against the budget of
+120, which stays a listed miss in signoff/pending. The run on commit
+f33d675, with make figures and make burst beside it for about half of its
+time, took 2,585 s and 14,585 s of CPU and gave the same figures. The table
+below gives each bench's runs in the run on d61f15c, from the first to the
+last file of each run folder (``python3 studies/cost_table.py build/signoff
+65.2`` in the CI clone). The time-outs of both configurations are at least
+five times the longest run of the run on f33d675, whose runs were the
+longer (trim 898 s, wake-up 331 s, compression 309 s, model 280 s, ssb
+172 s, trimstep 119 s, core divide 65 s).
 
 =============  ==========  =====  =======  ========  ===========  =======
 Configuration  Bench       Runs   Seconds  Longest   ssb runs     Share
 =============  ==========  =====  =======  ========  ===========  =======
-roamix         trim        15     10,919   898       194.3        65.7 %
-roamix         wakeup      6      1,621    331       28.8         9.8 %
-core           divide      30     1,360    65        24.2         8.2 %
-roamix         model       3      786      280       14.0         4.7 %
-roamix         compress    3      780      309       13.9         4.7 %
-roamix         ssb         3      450      172       8.0          2.7 %
-roamix         trimstep    3      335      119       6.0          2.0 %
-roamix         divide      6      154      36        2.7          0.9 %
-roamix         floating    3      125      45        2.2          0.8 %
-roamix         startup     3      38       13        0.7          0.2 %
-roamix         pdcurrent   1      33       33        0.6          0.2 %
-roamix         lineloop    3      7        3         0.1          0.0 %
-roamix         biasloop    3      3        1         0.0          0.0 %
-all runs                   81     16,612             295.6
+roamix         trim        15     6,471    495       99.2         65.5 %
+roamix         wakeup      6      1,000    203       15.3         10.1 %
+core           divide      30     573      32        8.8          5.8 %
+roamix         model       3      520      184       8.0          5.3 %
+roamix         compress    3      514      198       7.9          5.2 %
+roamix         trimstep    3      327      120       5.0          3.3 %
+roamix         ssb         3      256      98        3.9          2.6 %
+roamix         divide      6      98       18        1.5          1.0 %
+roamix         floating    3      71       24        1.1          0.7 %
+roamix         startup     3      22       8         0.3          0.2 %
+roamix         pdcurrent   1      20       20        0.3          0.2 %
+roamix         lineloop    3      5        2         0.1          0.1 %
+roamix         biasloop    3      2        1         0.0          0.0 %
+all runs                   81     9,880              151.5
 =============  ==========  =====  =======  ========  ===========  =======
 
 The trim commands are two thirds of it. Each is six whole-macro runs, 10.4
@@ -903,9 +906,9 @@ the averaged circuit at a 3 ps step and reltol 1e-3. The faster settling
 of the cooler baseband pairs moved the trimmed read start from 6 to 5.5 ns
 (section 7), while the nulled carrier keeps the ends at 4.5 ns.
 
-On a 2-core machine the same CI would need its 14,585 s of CPU on two
-cores, about two hours at this machine's loaded speed, over the 120 minutes
-that CI allows and far over the 80 minutes that each change is held to. The
+On a 2-core machine the same CI would need its 10,856 s of CPU on two
+cores, about 90 minutes at the speed of these runs, inside the 120 minutes
+that CI allows but over the 80 minutes that each change is held to. The
 levers named for that machine were taken (reltol 1e-3 in the trim bench,
 read starts from the faster settling), and the averaging of the carrier
 sources made every run dearer by 16 %. Three attempts at the budget were

@@ -30,21 +30,19 @@ on it. The datasheet is doc/datasheet.rst.
 
 ## 1. Results
 
-The figures below come from `.ci/run` in a fresh clone of commit f33d675 on
+The figures below come from `.ci/run` in a fresh clone of commit d61f15c on
 2026-12-21 (8 cores, empty HOME), which ran `signoff run` on
-signoff/core.toml and on signoff/roamix.toml, and are copied from the spec
-tables that run left in build/signoff/*/spec. Each is the worst value over
-the row's corners, `at` points and mismatch samples. The LO core (divider
-and LO buffers) was simulated from its extracted layout in every row, and
-the bias, mixers, trim DACs and output stage from their schematics with
-junction areas and estimated wire loads. signoff prints "on the schematic"
-for a row whenever any block of it is a schematic. model_gain compares the
-Verilog-A model with a whole-macro run at the same corner. The quadrature
-row belongs to the core configuration alone, and carrier_nulled_ends is a
-row of the project's own in signoff/roamix.toml. Every row was met in that
-run. Its planted fault trim_msb_weight ended in an operating-point error of
-the replica at fast_hot instead of a failing row, and the fix is described
-under section 5.
+signoff/core.toml and on signoff/roamix.toml, both SIGNOFF PASS, and are
+copied from the spec tables that run left in build/signoff/*/spec. An
+earlier CI run on commit f33d675 gave every row the same figure. Each is the
+worst value over the row's corners, `at` points and mismatch samples. The
+LO core (divider and LO buffers) was simulated from its extracted layout in
+every row, and the bias, mixers, trim DACs and output stage from their
+schematics with junction areas and estimated wire loads. signoff prints "on
+the schematic" for a row whenever any block of it is a schematic.
+model_gain compares the Verilog-A model with a whole-macro run at the same
+corner. The quadrature row belongs to the core configuration alone, and
+carrier_nulled_ends is a row of the project's own in signoff/roamix.toml.
 
 A suppression figure is read from one baseband period of a run that starts
 from an operating point, and the macro is still settling then. Each
@@ -88,8 +86,14 @@ offset on a channel, and doc/spurs.rst gives every tone of the trim runs
 before and after the null. The line-driver loops read 70.9 to 73.3 deg
 (nsig). DRC found no violation in the drawn core, LVS matched 127 devices
 and 11 ports, and the core measures 63,297 um2
-(doc/roamix_core_layout.png). Fault q_carrier_swap failed function_typical
-and fault q_route_long failed the core's quadrature_error, as planted.
+(doc/roamix_core_layout.png). Fault q_carrier_swap failed function_typical,
+fault q_route_long failed the core's quadrature_error, and fault
+trim_msb_weight (the trim DAC's top bit with the weight of bit 2) failed
+trim_gain_span, as planted. In the run on commit f33d675 the last fault still
+gave the top bit the weight of bit 3, under which both trim spans stayed
+inside the specification with the larger steps of the averaged signal path,
+and the replica's operating point failed at one code at fast_hot, so that
+fault ended in an error (design notes 1.59 and 1.60).
 
 The model agreed with the whole macro within 0.224 dB at every corner, at
 0.11 V peak a pin with phase code 0 and gain code 31, a point that no
@@ -175,6 +179,9 @@ list, signoff/pending, which CI prints.
 | `make stationarity` | runs the typical whole-macro bench over two consecutive windows |
 | `make floor` | runs the trim conditions (untrimmed, trimmed and the four ends with the carrier null) to 20.2 ns at every corner, reads them from every window start and writes the settling floors to doc/floors.csv |
 | `make floor_step` | runs the typical floor runs again at a 2 ps step and compares them with the 3 ps runs |
+| `make cm_range` | runs the compression search and the HBT levels at baseband common modes of 1.25, 1.30, 1.33 and 1.35 V with 20 mV of nulling offset, at slow_cold and fast_hot |
+| `make mid_gain` | reads the untrimmed Q against I gain at mid codes without mismatch at every corner |
+| `make spurs` | writes doc/spurs.rst from the trim runs of a whole sign-off in build/signoff/roamix |
 | `make burst` | trims and nulls two typical mismatch samples, releases PD and records the image and carrier over the next 60 ns in doc/records/burst.txt |
 
 `.ci/run` installs requirements.txt and the Debian packages it lacks, calls
@@ -182,30 +189,27 @@ list, signoff/pending, which CI prints.
 
 ## 5. Run time
 
-CPU is counted in typical ssb runs, one `signoff sim signoff/roamix.toml
-ssb --corner tt -j 1` on the same machine (user time), because one such run
-costs 44 s on one machine of this kind and 105 s on another. The CI run on
-commit 754d7d0 took 1,707 s (28.5 minutes) on 8 cores and 11,512 s of CPU
-(11,424 s user and 88 s system, from `/usr/bin/time` around `.ci/run`).
-One typical ssb run on the same machine took 75.9 s with nothing else
-running and 80.7 s just after that CI run, so the whole CI cost 143 to 152
-typical ssb runs. The budget is 120 and the aim 100, and neither is met.
-A later run on the same machine read 184 (below).
-The fifteen trim commands alone cost 85 runs, because the settling floor
-asks for read starts of 6 ns (trimmed) and 4.5 ns (ends), and the design
-notes (section 8) give the cost of every bench and three recorded attempts
-at it. On a 2-core machine where a run costs 105 s the CI would need about
-2.1 to 2.7 hours of wall time, more than the 2 hours that CI allows.
+CI's own time on the machine that runs it is what each change is held to:
+80 minutes for a fresh-clone `.ci/run`. The CI run on commit d61f15c, in a
+fresh clone with an empty HOME, alone on an 8-core machine, took 26 minutes
+42 s of wall time (`make test` 1,598 s of it) and 10,856 s of CPU (10,784 s
+user and 72 s system, from `/usr/bin/time` around `.ci/run`). One typical
+ssb run (`signoff sim signoff/roamix.toml ssb --corner tt -j 1`, user time)
+took 65.2 s on the same idle machine, so the CI run cost 166 typical ssb
+runs. The budget of 120 typical runs is not met and stays in
+signoff/pending. The fifteen trim commands cost 99 of them, and the design
+notes, section 8, give the cost of every bench and the attempts made. The
+earlier CI run on commit f33d675 took 43 minutes, with two studies running
+beside it.
 
-Two more CI runs gave the same figures row for row and SIGNOFF PASS for
-both configurations. The one on commit 1b77eeb, with the runs of `make
-records` beside it, took 2,201 s and 13,828 s of CPU. The one on commit
-6bbdddf, alone on the machine, took 2,204 s and 15,001 s of CPU, while a
-typical ssb run just after it took 81.7 s, a ratio of 184. The ratio thus
-moved by more than a fifth between runs on one machine, because the
-parallel runs of CI slowed more than the single ssb run did, so it is a
-guide and not a measurement to better than that. Every bench's time-out in
-signoff/roamix.toml and signoff/core.toml is at least five times its
-longest run in any of the three whole sign-offs, and both figures stand
-beside it (for example trim 65 minutes against 732 s, wake-up 30 minutes
-against 314 s, ssb 12 minutes against 143 s).
+The averaged signal path makes every whole-macro run dearer: the typical
+ssb run took 56.2 s on commit a5837d8 and 65.2 s on commit d61f15c on the
+idle machine. A machine of this kind may have only 2 cores. There the same
+CPU would take about 90 minutes at the speed of these runs, over the 80 minutes each change is held to
+but inside the 120 minutes that CI allows, and the levers named for that
+case, a looser tolerance in the trim bench and earlier read starts from the
+faster settling, are already taken. Every bench's time-out in
+signoff/roamix.toml and signoff/core.toml is at least five times its longest
+run in the CI run on commit f33d675, whose runs were the longer of the two,
+with that figure beside it (for example trim 120 minutes against 898 s,
+wake-up 60 minutes against 331 s, ssb 25 minutes against 172 s).
