@@ -14,7 +14,7 @@ os.environ["OMP_NUM_THREADS"] = "1"
 
 import numpy as np  # noqa: E402
 from common import Context, stimulus, thermal_nodesets  # noqa: E402
-from roamix.measure import output_tones, sideband_fit  # noqa: E402
+from roamix.measure import output_tones  # noqa: E402
 from roamix.spice import Session, read_measures, read_wrdata  # noqa: E402
 from roamix.trim import CodesNeeded, codes, imbalance, null_offsets  # noqa: E402
 import steps  # noqa: E402
@@ -158,11 +158,6 @@ class Trim:
         data = read_wrdata(os.path.join(self.context.dir, wave), ["vout"])
         return data["time"], data["vout"]
 
-    def suppression(self, vdd, temp, ph, gn, start):
-        """(suppression_dbc, W, S) from one baseband period read from start."""
-        time, vout = self.wave(vdd, temp, ph, gn, start + 1 / F_BB + 50e-12)
-        return sideband_fit(time, vout, F_LO, F_BB, start)
-
     def reading(self, name, vdd, temp, ph, gn, start, dci=0.0, dcq=0.0):
         """Every fitted tone of one baseband period read from start, as a Reading."""
         time, vout = self.wave(vdd, temp, ph, gn, start + 1 / F_BB + 50e-12, dci, dcq)
@@ -205,11 +200,6 @@ def table_header():
              f"{'dcq mV':>7}"]
     cells += [f"{label:>{max(len(label), 7)}}" for label, _ in TONES]
     return "  ".join(cells)
-
-
-def choose_codes(context, wanted, image):
-    """The procedure's result and the codes measured, as run_procedure() gives them."""
-    return run_procedure(context, wanted, image)[:3]
 
 
 def run_procedure(context, wanted, image):

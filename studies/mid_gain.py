@@ -84,7 +84,7 @@ def main():
     runs = Runs(context)
 
     wanted, image = runs.sidebands("both", runs.macro)
-    result = trim.choose_codes(context, wanted, image)[0]
+    result = trim.run_procedure(context, wanted, image)[0]
     i_only = runs.sidebands("i_only", single_channel(runs.macro, "i"))
     q_only = runs.sidebands("q_only", single_channel(runs.macro, "q"))
 
