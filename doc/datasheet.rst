@@ -48,7 +48,7 @@ current, so each trim step is set by ratios of resistors and of the PTAT
 core and stays flat over supply and temperature. A code chosen at 27 C and
 2.5 V therefore serves at the supply and temperature ends (row
 suppression_ends). A PTAT bias cell with power-down feeds every block
-through thick-oxide NMOS mirrors. The macro draws 31.9 mA at typical
+through thick-oxide NMOS mirrors. The macro draws 32.0 mA at typical
 (section 4).
 
 The LO core (divider and both LO buffers) is drawn and simulated from its
@@ -226,6 +226,25 @@ noise in transient, and no noise figure is given.
 
 .. include:: electrical.rst
 
+The quadrature, suppression and carrier figures of the table are the worst
+of the five sign-off mismatch samples (seeds 1 to 5 at each corner), not
+bounds for every chip. Over 20 seeds at typical and 10.5 GHz the extracted
+core read 0.85 deg rms and up to 1.88 deg of quadrature error (``make
+quadseeds``, design notes, section 4), against the table's 0.458 deg; the
+specification's 4 deg held on every seed. The trim bench at tt on twenty
+other samples, on commit f779d72 with the circuit of d61f15c (``signoff sim
+signoff/roamix.toml trim --corner tt`` with ``--samples 10`` for seeds 6 to
+10, and with ``--samples 5`` and ``--seed`` 1, 2 and 3 for seeds 10001 to
+10005, 20001 to 20005 and 30001 to 30005), trimmed three of them to 45.16,
+45.38 and 45.85 dBc, under the 46.3 dBc floor, where a reading holds to
+0.5 dB, and the other seventeen above that floor (up to 60.05 dBc). Their
+ends and nulled carriers all read above the floors of 39.1 and 35.4 dBc
+(least readings 42.88 and 40.47 dBc), and their untrimmed suppression at
+mid codes read 37.08 to 55.75 dBc. The stretch of 45 dBc is met on the five
+sign-off samples; on the other twenty the least reading, 45.16 dBc, lies
+within the 0.5 dB that a reading holds to, so the stretch is not a bound
+for every chip.
+
 Each suppression row is read from the start that holds its settling error
 24.6 dB under its limit, so a figure at the limit holds to 0.5 dB, and a
 reading above the floor of that start is given as above it (design notes,
@@ -379,8 +398,8 @@ the 0.1 V that the nominal 0.15 V of baseband leaves.
 A null solved at 27 C and 2.5 V drifts at the supply and temperature ends,
 because the offsets scale with absolute temperature. The row
 carrier_nulled_ends, one of the project's own, holds the nulled carrier at
-the four ends 35 dB or more under the wanted tone on every mismatch sample
-at every corner. The figures are in section 5.5.
+the four ends 35 dB or more under the wanted tone on each of the five
+sign-off mismatch samples at every corner. The figures are in section 5.5.
 
 5.5 Output spectrum
 ^^^^^^^^^^^^^^^^^^^
@@ -483,30 +502,37 @@ draws icc when on and ipd in power-down.
 7.2 Parameters
 ^^^^^^^^^^^^^^
 
-The table below lists the parameters. The defaults are the typical corner,
-from the model bench at tt on commit cdd7e9a and from the wake-up runs at tt
-of the CI run on commit 6a88391 (extracted core). The model bench of the CI
-run on commit 754d7d0 read the same figures to the digits given, except the
-untrimmed phase imbalance (-0.332 deg, with the wider tone fit of that
-commit) and ipd (0.30 uA). A run of the model with its
-defaults, PD released at 2.05 ns under a full-scale tone, came within 1 dB
-of its final output after 15.7 ns, where the transistors at typical took
-14.9 ns at 85 C and 15.5 ns at -20 C.
+The table below lists the parameters; the defaults are the typical corner.
+The signal-path and trim defaults are the parameters that the model bench
+printed at tt in ``signoff sim signoff/roamix.toml model`` on commit
+f779d72, whose circuit and model bench are those of commit d61f15c (section
+7.3). icc and ipd are the supply currents of the CI run on d61f15c
+(32.01 mA at typical, 0.347 uA at fast_hot). The power-down defaults come
+from the wake-up runs at tt of the CI run on commit 6a88391, an earlier
+circuit. A run of the model with them, on the signal-path defaults of that
+time, PD released at 2.05 ns under a full-scale tone, came within 1 dB of
+its final output after 15.7 ns; the model's wake-up scales the output and
+does not depend on the signal-path parameters. In the CI run on d61f15c the
+transistors at typical took up to 15.69 ns. With the defaults at 2.5 V the
+model reads +0.287 dB of conversion gain at the comparison point of section
+7.3, where the transistors read +0.382 dB. At another corner, use the
+parameters that the model bench prints there; those are the ones that meet
+model_gain.
 
 ================  =========  =========================================================
 Parameter         Default    Meaning and source
 ================  =========  =========================================================
 flo               5.25 GHz   carrier, half the LO input
-gain              0.948      small-signal conversion gain (V/V), signal-path runs
-vsat              0.402 V    Rapp output saturation, signal-path runs
-smooth            1.26       Rapp smoothness, signal-path runs
-gimb_db           -0.021 dB  untrimmed gain imbalance of Q against I, signal-path run
-phimb_deg         -0.314     untrimmed phase imbalance (deg), signal-path run
-phase_step_deg    0.4225     phase trim step per code, code-step replica
-gain_step_db      0.0813     gain trim step per code, code-step replica
+gain              1.055      small-signal conversion gain (V/V), signal-path runs
+vsat              0.382 V    Rapp output saturation, signal-path runs
+smooth            1.32       Rapp smoothness, signal-path runs
+gimb_db           -0.023 dB  untrimmed gain imbalance of Q against I, signal-path run
+phimb_deg         -0.417     untrimmed phase imbalance (deg), signal-path run
+phase_step_deg    0.4858     phase trim step per code, code-step replica
+gain_step_db      0.1009     gain trim step per code, code-step replica
 rterm, rload      50, 100    output pull-up and reference load (ohm), design values
 iout              6 mA       output-stage tail current a side, design value
-icc, ipd          31.9 mA,   supply current on and in power-down, CI run (ssb, pdcurrent)
+icc, ipd          32.0 mA,   supply current on and in power-down, CI run (ssb, pdcurrent)
                   0.35 uA
 rin, rlo          200 k,     baseband pull-down a pin, LO termination (ohm)
                   100
@@ -550,16 +576,20 @@ model         the model with these parameters and the same stimulus: its
 model.gain_error_db is the absolute difference of the two conversion gains
 (wanted tone over the differential drive). The comparison point lies between
 the fit drives, and gain code 31 moves the conversion gain by about 0.5 dB
-from mid scale, so a model with its gain step reversed reads 1.03 to 1.15 dB
-off and fails (design notes, section 6). The table below gives the agreement
-of the CI run (section 4) at each corner.
+from mid scale, so a model with its gain step reversed read 1.03 to 1.15 dB
+off and failed on an earlier circuit (design notes, section 6). The table
+below gives the agreement at each corner in ``signoff sim
+signoff/roamix.toml model`` on commit f779d72 (the circuit and model bench
+of d61f15c): the transistor gains and the typical and worst errors are
+those of the CI run on d61f15c (section 4), and its fast_hot error is
+0.064 dB.
 
 ===========  ===========================  ==================  ===============
 Corner       Whole macro, transistors     Model               Gain error
 ===========  ===========================  ==================  ===============
-tt           -0.475 dB                    -0.544 dB           0.069 dB
-slow_cold    -2.479 dB                    -2.631 dB           0.151 dB
-fast_hot     +0.793 dB                    +0.750 dB           0.043 dB
+tt           +0.382 dB                    +0.284 dB           0.098 dB
+slow_cold    -1.637 dB                    -1.861 dB           0.224 dB
+fast_hot     +1.556 dB                    +1.492 dB           0.064 dB
 ===========  ===========================  ==================  ===============
 
 The specification allows 1 dB at each corner. Under planted fault 2 (the

@@ -13,7 +13,8 @@ the first cut, and rows 25 and 26 from the model and datasheet work. Rows
 27 to 35 came from a review of the first complete design, run again on
 another machine, and of the plan as changed after it. Row 25 was closed in
 that work. Rows 36 to 48 came from a review of the sign-off work, run again
-in a fresh clone, and of the plan for the rest of the macro.
+in a fresh clone, and of the plan for the rest of the macro. Row 49 came
+from a reading of the datasheet against the project's runs.
 
 .. list-table::
    :header-rows: 1
@@ -478,3 +479,10 @@ in a fresh clone, and of the plan for the rest of the macro.
      - The wake-up bench and the burst study drive PD through 50 ohm with
        a 100 ps edge. No bench switches the trim code pins.
      - wakeup and hbt_vce at every corner (bench wakeup)
+   * - 49
+     - The datasheet gave the worst of five sign-off draws as bounds, and a
+       model section from an earlier circuit.
+     - moderate
+     - The texts name the five draws; model defaults and table from today's
+       circuit.
+     - datasheet sections 4 and 7

@@ -17,25 +17,27 @@ electrical bias, wake;
 // Parameters
 // ----------------------------------------------------------------------------
 
-// The defaults are the typical corner: the model bench's block runs at tt
-// for the signal path and trim, and the wake-up bench at tt for power-down.
+// The defaults are the typical corner. Signal path and trim: the model
+// bench at tt on commit f779d72 (circuit of commit d61f15c). Supply: the
+// CI run on commit d61f15c. Power-down: the wake-up runs at tt on commit
+// 6a88391, an earlier circuit whose wake-up the CI run on d61f15c matched.
 
 // carrier, the divided LO
 parameter real flo        = 5.25e9    from (0:inf);
 parameter real points     = 40        from [8:inf);
 
 // signal path: differential output into rload over differential baseband
-parameter real gain       = 0.948     from (0:inf);
-parameter real vsat       = 0.402     from (0:inf);
-parameter real smooth     = 1.26      from [0.5:inf);
+parameter real gain       = 1.055     from (0:inf);
+parameter real vsat       = 0.382     from (0:inf);
+parameter real smooth     = 1.32      from [0.5:inf);
 
 // untrimmed imbalance of the Q path against the I path
-parameter real gimb_db    = -0.021;
-parameter real phimb_deg  = -0.314;
+parameter real gimb_db    = -0.023;
+parameter real phimb_deg  = -0.417;
 
 // trim steps per code about mid scale (codes 15 and 16 lie half a step off)
-parameter real phase_step_deg = 0.4225;
-parameter real gain_step_db   = 0.0813;
+parameter real phase_step_deg = 0.4858;
+parameter real gain_step_db   = 0.1009;
 
 // output: back-terminated current output
 parameter real rterm      = 50        from (0:inf);
@@ -43,7 +45,7 @@ parameter real rload      = 100       from (0:inf);
 parameter real iout       = 6e-3      from [0:inf);
 
 // supply and inputs
-parameter real icc        = 31.9e-3   from [0:inf);
+parameter real icc        = 32.0e-3   from [0:inf);
 parameter real ipd        = 0.35e-6   from [0:inf);
 parameter real rin        = 200e3     from (0:inf);
 parameter real rlo        = 100       from (0:inf);

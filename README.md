@@ -35,8 +35,10 @@ The figures below come from `.ci/run` in a fresh clone of commit d61f15c on
 signoff/core.toml and on signoff/roamix.toml, both SIGNOFF PASS, and are
 copied from the spec tables that run left in build/signoff/*/spec. An
 earlier CI run on commit f33d675 gave every row the same figure. Each is the
-worst value over the row's corners, `at` points and mismatch samples. The
-LO core (divider and LO buffers) was simulated from its extracted layout in
+worst value over the row's corners, `at` points and the five sign-off
+mismatch samples (seeds 1 to 5), so the quadrature, suppression and carrier
+figures are the worst of five draws, not bounds for every chip (see below
+the table). The LO core (divider and LO buffers) was simulated from its extracted layout in
 every row, and the bias, mixers, trim DACs and output stage from their
 schematics with junction areas and estimated wire loads. signoff prints "on
 the schematic" for a row whenever any block of it is a schematic.
@@ -59,7 +61,7 @@ the reading in parentheses.
 | divide_by_two | at least 1.999, at most 2.001 | 1.9998 | slow_cold fin=9500000000.0 | met on the schematic |
 | quadrature_error (core) | at most 4 deg | 0.458 deg | fast_hot fin=10500000000.0 sample 4 | met |
 | suppression_trimmed | at least 40 dBc | above 46.3 dBc (49.81) | tt sample 1 | met on the schematic |
-| suppression_trimmed_stretch | at least 45 dBc | above 46.3 dBc (49.81) | tt sample 1 | printed met (stretch) |
+| suppression_trimmed_stretch | at least 45 dBc | above 46.3 dBc (49.81) | tt sample 1 | met on the five sign-off samples (stretch) |
 | suppression_ends | at least 35 dBc | above 39.1 dBc (40.19) | slow_cold sample 5 | met on the schematic |
 | carrier_nulled_ends | at least 35 dBc | above 35.4 dBc (42.38) | slow_cold sample 1 | met on the schematic |
 | trim_phase_span | at least 5 deg | 7.201 deg | slow_cold | met on the schematic |
@@ -76,9 +78,17 @@ the reading in parentheses.
 | model_gain | at most 1 dB | 0.224 dB | slow_cold | met on the schematic |
 
 The stretch row is read from the same 5.5 ns start as the 40 dBc row, whose
-floor of 46.3 dBc resolves it. At typical the untrimmed suppression at mid
-codes read 47.03 to 55.71 dBc over the five mismatch samples, the untrimmed
-Q gain -0.081 to -0.030 dB, and the wanted tone was 153.1 mV peak into
+floor of 46.3 dBc resolves it. Other draws read lower than the sign-off
+five. Over 20 seeds at typical and 10.5 GHz the extracted core read
+0.85 deg rms and up to 1.88 deg of quadrature error (`make quadseeds`,
+design notes, section 4), inside the 4 deg. The trim bench at tt on twenty
+other samples (seeds 6 to 10, 10001 to 10005, 20001 to 20005 and 30001 to
+30005, commit f779d72) trimmed three of them to 45.16, 45.38 and 45.85 dBc,
+which hold to 0.5 dB, so the stretch is not a bound for every chip, and the
+rest above the 46.3 dBc floor; their ends and nulled carriers read above
+their floors (datasheet, section 4). At typical the untrimmed suppression
+at mid codes read 47.03 to 55.71 dBc over the five sign-off samples, the
+untrimmed Q gain -0.081 to -0.030 dB, and the wanted tone was 153.1 mV peak into
 100 ohm (about -9.3 dBm) at 0.15 V peak differential baseband. Over the
 fifteen trim runs the carrier of the confirming run lay 32.30 to 37.60 dB
 under the wanted tone before the null, the null took at most 3.48 mV of
@@ -98,8 +108,10 @@ fault ended in an error (design notes 1.59 and 1.60).
 The model agreed with the whole macro within 0.224 dB at every corner, at
 0.11 V peak a pin with phase code 0 and gain code 31, a point that no
 parameter is fitted at (conversion gain +0.382, -1.637 and +1.556 dB at tt,
-slow_cold and fast_hot). The records on the model in doc/records were made
-on an earlier circuit and were not made again.
+slow_cold and fast_hot). The model's defaults are the parameters that its
+bench prints at typical on this circuit (datasheet, section 7.2). The
+records on the model in doc/records were made on an earlier circuit and
+were not made again.
 
 The baseband common mode is stated as 1.25 to 1.33 V, the range that
 `make cm_range` showed to keep every baseband pair under 0.3 V base to
