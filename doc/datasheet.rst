@@ -218,11 +218,12 @@ of one whole sign-off run, the CI run of ``.ci/run`` on commit d61f15c, in
 which signoff/core.toml and signoff/roamix.toml both gave SIGNOFF PASS. The
 CI run on commit f33d675 gave every figure of the table to the same digits.
 Each worst figure is the least favourable over the row's corners, at points
-and mismatch samples, with the place where it occurred. Rows of signoff/roamix.toml simulate the LO core from its
-extraction where their bench contains it, and the other blocks from
-schematics with junction areas and estimated wire loads. The quadrature row
-of signoff/core.toml is the extracted core alone. ngspice devices make no
-noise in transient, and no noise figure is given.
+and the five sign-off mismatch samples, with the place where it occurred.
+Rows of signoff/roamix.toml simulate the LO core from its extraction where
+their bench contains it, and the other blocks from schematics with junction
+areas and estimated wire loads. The quadrature row of signoff/core.toml is
+the extracted core alone. ngspice devices make no noise in transient, and no
+noise figure is given.
 
 .. include:: electrical.rst
 
@@ -232,7 +233,8 @@ bounds for every chip. Over 20 seeds at typical and 10.5 GHz the extracted
 core read 0.85 deg rms and up to 1.88 deg of quadrature error (``make
 quadseeds``, design notes, section 4), against the table's 0.458 deg; the
 specification's 4 deg held on every seed. The trim bench at tt on twenty
-other samples, on commit f779d72 with the circuit of d61f15c (``signoff sim
+other samples, on commit f779d72 with the circuit of d61f15c (extracted
+core, other blocks schematic; ``signoff sim
 signoff/roamix.toml trim --corner tt`` with ``--samples 10`` for seeds 6 to
 10, and with ``--samples 5`` and ``--seed`` 1, 2 and 3 for seeds 10001 to
 10005, 20001 to 20005 and 30001 to 30005), trimmed three of them to 45.16,
@@ -505,19 +507,19 @@ draws icc when on and ipd in power-down.
 The table below lists the parameters; the defaults are the typical corner.
 The signal-path and trim defaults are the parameters that the model bench
 printed at tt in ``signoff sim signoff/roamix.toml model`` on commit
-f779d72, whose circuit and model bench are those of commit d61f15c (section
-7.3). icc and ipd are the supply currents of the CI run on d61f15c
-(32.01 mA at typical, 0.347 uA at fast_hot). The power-down defaults come
-from the wake-up runs at tt of the CI run on commit 6a88391, an earlier
-circuit. A run of the model with them, on the signal-path defaults of that
-time, PD released at 2.05 ns under a full-scale tone, came within 1 dB of
-its final output after 15.7 ns; the model's wake-up scales the output and
-does not depend on the signal-path parameters. In the CI run on d61f15c the
-transistors at typical took up to 15.69 ns. With the defaults at 2.5 V the
-model reads +0.287 dB of conversion gain at the comparison point of section
-7.3, where the transistors read +0.382 dB. At another corner, use the
-parameters that the model bench prints there; those are the ones that meet
-model_gain.
+f779d72, whose circuit and model bench are those of commit d61f15c
+(extracted core, other blocks schematic; section 7.3). icc and ipd are the
+supply currents of the CI run on d61f15c (32.01 mA at typical, 0.347 uA at
+fast_hot). The power-down defaults come from the wake-up runs at tt of the
+CI run on commit 6a88391, an earlier circuit. A run of the model with them,
+on the signal-path defaults of that time, PD released at 2.05 ns under a
+full-scale tone, came within 1 dB of its final output after 15.7 ns; the
+model's wake-up scales the output and does not depend on the signal-path
+parameters. In the CI run on d61f15c the transistors at typical took up to
+15.69 ns. With the defaults at 2.5 V the model reads +0.287 dB of conversion
+gain at the comparison point of section 7.3, where the transistors read
++0.382 dB. At another corner, use the parameters that the model bench prints
+there; those are the ones that meet model_gain.
 
 ================  =========  =========================================================
 Parameter         Default    Meaning and source

@@ -20,7 +20,8 @@ electrical bias, wake;
 // The defaults are the typical corner. Signal path and trim: the model
 // bench at tt on commit f779d72 (circuit of commit d61f15c). Supply: the
 // CI run on commit d61f15c. Power-down: the wake-up runs at tt on commit
-// 6a88391, an earlier circuit whose wake-up the CI run on d61f15c matched.
+// 6a88391, an earlier circuit (model 15.7 ns to within 1 dB, transistors
+// at typical up to 15.69 ns in the CI run on d61f15c).
 
 // carrier, the divided LO
 parameter real flo        = 5.25e9    from (0:inf);

@@ -38,13 +38,14 @@ earlier CI run on commit f33d675 gave every row the same figure. Each is the
 worst value over the row's corners, `at` points and the five sign-off
 mismatch samples (seeds 1 to 5), so the quadrature, suppression and carrier
 figures are the worst of five draws, not bounds for every chip (see below
-the table). The LO core (divider and LO buffers) was simulated from its extracted layout in
-every row, and the bias, mixers, trim DACs and output stage from their
-schematics with junction areas and estimated wire loads. signoff prints "on
-the schematic" for a row whenever any block of it is a schematic.
-model_gain compares the Verilog-A model with a whole-macro run at the same
-corner. The quadrature row belongs to the core configuration alone, and
-carrier_nulled_ends is a row of the project's own in signoff/roamix.toml.
+the table). The LO core (divider and LO buffers) was simulated from its
+extracted layout in every row, and the bias, mixers, trim DACs and output
+stage from their schematics with junction areas and estimated wire loads.
+signoff prints "on the schematic" for a row whenever any block of it is a
+schematic. model_gain compares the Verilog-A model with a whole-macro run at
+the same corner. The quadrature row belongs to the core configuration alone,
+and carrier_nulled_ends is a row of the project's own in
+signoff/roamix.toml.
 
 A suppression figure is read from one baseband period of a run that starts
 from an operating point, and the macro is still settling then. Each
@@ -78,32 +79,32 @@ the reading in parentheses.
 | model_gain | at most 1 dB | 0.224 dB | slow_cold | met on the schematic |
 
 The stretch row is read from the same 5.5 ns start as the 40 dBc row, whose
-floor of 46.3 dBc resolves it. Other draws read lower than the sign-off
-five. Over 20 seeds at typical and 10.5 GHz the extracted core read
-0.85 deg rms and up to 1.88 deg of quadrature error (`make quadseeds`,
-design notes, section 4), inside the 4 deg. The trim bench at tt on twenty
-other samples (seeds 6 to 10, 10001 to 10005, 20001 to 20005 and 30001 to
-30005, commit f779d72) trimmed three of them to 45.16, 45.38 and 45.85 dBc,
-which hold to 0.5 dB, so the stretch is not a bound for every chip, and the
-rest above the 46.3 dBc floor; their ends and nulled carriers read above
-their floors (datasheet, section 4). At typical the untrimmed suppression
-at mid codes read 47.03 to 55.71 dBc over the five sign-off samples, the
-untrimmed Q gain -0.081 to -0.030 dB, and the wanted tone was 153.1 mV peak into
-100 ohm (about -9.3 dBm) at 0.15 V peak differential baseband. Over the
-fifteen trim runs the carrier of the confirming run lay 32.30 to 37.60 dB
-under the wanted tone before the null, the null took at most 3.48 mV of
-offset on a channel, and doc/spurs.rst gives every tone of the trim runs
-before and after the null. The line-driver loops read 70.9 to 73.3 deg
-(nsig). DRC found no violation in the drawn core, LVS matched 127 devices
-and 11 ports, and the core measures 63,297 um2
+floor of 46.3 dBc resolves it. Other draws can read worse than the sign-off
+five. Over 20 seeds at typical and 10.5 GHz the extracted core read 0.85 deg
+rms and up to 1.88 deg of quadrature error (`make quadseeds`, design notes,
+section 4), inside the 4 deg. The trim bench at tt on twenty other samples
+(seeds 6 to 10, 10001 to 10005, 20001 to 20005 and 30001 to 30005, commit
+f779d72, extracted core and other blocks schematic) trimmed three of them to
+45.16, 45.38 and 45.85 dBc, which hold to 0.5 dB, so the stretch is not a
+bound for every chip, and the rest above the 46.3 dBc floor; their ends and
+nulled carriers read above their floors (datasheet, section 4). At typical
+the untrimmed suppression at mid codes read 47.03 to 55.71 dBc over the five
+sign-off samples, the untrimmed Q gain -0.081 to -0.030 dB, and the wanted
+tone was 153.1 mV peak into 100 ohm (about -9.3 dBm) at 0.15 V peak
+differential baseband. Over the fifteen trim runs the carrier of the
+confirming run lay 32.30 to 37.60 dB under the wanted tone before the null,
+the null took at most 3.48 mV of offset on a channel, and doc/spurs.rst
+gives every tone of the trim runs before and after the null. The line-driver
+loops read 70.9 to 73.3 deg (nsig). DRC found no violation in the drawn
+core, LVS matched 127 devices and 11 ports, and the core measures 63,297 um2
 (doc/roamix_core_layout.png). Fault q_carrier_swap failed function_typical,
 fault q_route_long failed the core's quadrature_error, and fault
 trim_msb_weight (the trim DAC's top bit with the weight of bit 2) failed
-trim_gain_span, as planted. In the run on commit f33d675 the last fault still
-gave the top bit the weight of bit 3, under which both trim spans stayed
-inside the specification with the larger steps of the averaged signal path,
-and the replica's operating point failed at one code at fast_hot, so that
-fault ended in an error (design notes 1.59 and 1.60).
+trim_gain_span, as planted. In the run on commit f33d675 the last fault
+still gave the top bit the weight of bit 3, under which both trim spans
+stayed inside the specification with the larger steps of the averaged signal
+path, and the replica's operating point failed at one code at fast_hot, so
+that fault ended in an error (design notes 1.59 and 1.60).
 
 The model agreed with the whole macro within 0.224 dB at every corner, at
 0.11 V peak a pin with phase code 0 and gain code 31, a point that no
@@ -212,12 +213,17 @@ runs. The budget of 120 typical runs is not met and stays in
 signoff/pending. The fifteen trim commands cost 99 of them, and the design
 notes, section 8, give the cost of every bench and the attempts made. The
 earlier CI run on commit f33d675 took 43 minutes, with two studies running
-beside it.
+beside it. The CI run on commit 779827d (model defaults and documents only),
+the same way on the same 8-core machine, took 19 minutes 8 s of wall time
+and 7,804 s of CPU (7,760 s user, 44 s system), and a typical ssb run right
+after it took 39.75 s, a ratio of 196: on that day the single run sped up
+more than the eight runs in parallel.
 
 The averaged signal path makes every whole-macro run dearer: the typical
 ssb run took 56.2 s on commit a5837d8 and 65.2 s on commit d61f15c on the
 idle machine. A machine of this kind may have only 2 cores. There the same
-CPU would take about 90 minutes at the speed of these runs, over the 80 minutes each change is held to
+CPU would take about 90 minutes at the speed of the runs of d61f15c (about
+65 minutes at those of 779827d), over the 80 minutes each change is held to
 but inside the 120 minutes that CI allows, and the levers named for that
 case, a looser tolerance in the trim bench and earlier read starts from the
 faster settling, are already taken. Every bench's time-out in
